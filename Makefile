@@ -1,0 +1,36 @@
+# Ennead-Loop
+
+PYTHON ?= python3
+CONFIG := signoff/ennead.toml
+CORNER ?= tt
+
+.PHONY: all main drs test pytest signoff plots clean
+
+all: seq main
+
+-include make/seq.mk
+
+# Run a short transistor conversion of the loop at one corner
+main:
+	signoff sim $(CONFIG) swing --corner $(CORNER) --out build/main
+
+# Print the dynamic range scaling and the component values
+drs:
+	mkdir -p build
+	$(PYTHON) -m model.drs | tee build/drs.txt
+
+# Run the unit tests, then the whole sign-off on every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

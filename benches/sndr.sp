@@ -1,0 +1,17 @@
+Transistor SNDR at -3 dBFS
+.include cells/loop.spice
+.param vin_diff = {0.6*0.70795}
+.param vin_dc = 0
+.param vin_hz = 3125
+.include benches/loop_drive.inc
+
+.control
+save v(bit) v(clk) v(xdut.dp) v(xdut.dn)
+tran 1n 1.6095m 0 4.8n
+
+* write the bitstream and the DAC edges for the post scripts
+wrdata bits.txt v(bit)
+let dac = v(xdut.dp) - v(xdut.dn)
+wrdata edges.txt v(clk) dac
+.endc
+.end

@@ -1,0 +1,51 @@
+* Second integrator
+.subckt int2 INP INN OUTP OUTN T0 T1 T2 T3 RST IBIAS VCM EN_B VDD VSS
+
+* scaled values
+.param rin_length = 400.43  $ Ri2 = 400 kOhm, from model/drs.py
+.param cnom = 2.2           $ Cnom in pF, from model/drs.py
+
+* amplifier
+Xota sump sumn OUTP OUTN VCM IBIAS EN_B VDD VSS ota2
+
+* input resistors
+XRinp INP sumn VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length} $ Ri2 from model/drs.py
+XRinn INN sump VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length} $ Ri2 from model/drs.py
+
+* capacitor bank on OUTP
+XCfixp OUTP sumn sky130_fd_pr__cap_mim_m3_1 w={sqrt(390*cnom)} l={sqrt(390*cnom)} $ 0.78 Cnom from model/drs.py
+XCu0p OUTP bankp0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(18*cnom)} l={sqrt(18*cnom)}
+XCu1p OUTP bankp1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(36*cnom)} l={sqrt(36*cnom)}
+XCu2p OUTP bankp2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(72*cnom)} l={sqrt(72*cnom)}
+XCu3p OUTP bankp3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(144*cnom)} l={sqrt(144*cnom)}
+XMt0p bankp0 T0 sumn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W scaled with its unit, Ron*C near 0.1 ns
+XMt1p bankp1 T1 sumn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt2p bankp2 T2 sumn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt3p bankp3 T3 sumn VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* capacitor bank on OUTN
+XCfixn OUTN sump sky130_fd_pr__cap_mim_m3_1 w={sqrt(390*cnom)} l={sqrt(390*cnom)} $ 0.78 Cnom from model/drs.py
+XCu0n OUTN bankn0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(18*cnom)} l={sqrt(18*cnom)}
+XCu1n OUTN bankn1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(36*cnom)} l={sqrt(36*cnom)}
+XCu2n OUTN bankn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(72*cnom)} l={sqrt(72*cnom)}
+XCu3n OUTN bankn3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(144*cnom)} l={sqrt(144*cnom)}
+XMt0n bankn0 T0 sump VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt1n bankn1 T1 sump VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt2n bankn2 T2 sump VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt3n bankn3 T3 sump VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* reset switches
+XMrstnp OUTP RST sumn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstpp OUTP reset_b sumn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrstnn OUTN RST sump VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstpn OUTN reset_b sump VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinvn reset_b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp reset_b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* estimated wire loads
+Cwire_sump sump VSS 20f
+Cwire_sumn sumn VSS 20f
+Cwire_outp OUTP VSS 30f
+Cwire_outn OUTN VSS 30f
+
+.ends int2
