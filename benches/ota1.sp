@@ -1,13 +1,155 @@
-probe
-x1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l=109
-v1 a 0 1
-xm1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-vd d 0 0.9
-vg g 0 0.5
+OTA1 loop gain, DC gain and swing in its integrator
+.include cells/bias.spice
+.include cells/ota1.spice
+.include cells/int1.spice
+
+* The differential loop is opened at the OTA1 inputs and the common-mode loop
+* between the sense resistors and the CMFB pair, each with a Middlebrook double
+* injection (Tian's form). A voltage source in series and a current source at
+* the amplifier side give T = (Tv*Ti - 1)/(Tv + Ti + 2) with all loading kept.
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Venb enb 0 0
+
+* reference current with its output resistance
+Iref vdd iref 10u
+Riref vdd iref 10meg
+
+* bias cell, IB2 into an OTA2-like diode
+xbias iref enb ib1 ib2 vcm vdd 0 bias
+XMib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* common-mode level of the loads and the DAC
+Vload vload 0 {vdd/2}
+
+* trim code 6, reset released
+Vhigh trim_high 0 {vdd}
+Rt0 t0 0 1k
+Rt1 t1 trim_high 1k
+Rt2 t2 trim_high 1k
+Rt3 t3 0 1k
+Rrst rst 0 1k
+
+* integrator network
+xrc vip vin dp dn outp outn sump sumn t0 t1 t2 t3 rst vdd 0 int1_rc
+
+* DAC ends, swept differentially for the swing
+Vdp dp vload DC 0
+Edn dn vload dp vload -1
+
+* Close the differential loop at DC through buffers and large inductors into
+* VIP and VIN, which large capacitors hold at AC ground. The integrator has no
+* DC path of its own. The buffers pass only the differential output, so that
+* Rin neither loads the outputs nor feeds their common mode back at DC.
+Efbp fbp vload outp outn 0.5
+Efbn fbn vload outn outp 0.5
+Lfbp fbp vip 1e9
+Lfbn fbn vin 1e9
+Cacp vip vload 1
+Cacn vin vload 1
+
+* differential break at the amplifier inputs
+Vbp inp sump DC 0 AC 0
+Vbn inn sumn DC 0 AC 0 180
+Ibp 0 inp DC 0 AC 0
+Ibn 0 inn DC 0 AC 0 180
+
+* amplifier with its common-mode loop broken
+xota inp inn outp outn vcm ib1 enb vdd 0 cmsense cmgate ota1_core
+Vbc cmgate cmsense DC 0 AC 0
+Ibc 0 cmgate DC 0 AC 0
+
+* next stage, int2 input resistors and the Rf1 pair of the sum, plus wiring
+XRi2p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
+XRi2n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
+XRf1p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=280.4
+XRf1n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=280.4
+Cwire_outp outp 0 25f
+Cwire_outn outn 0 25f
+
 .control
+set noaskquit
+
+* operating point and supply current
 op
-let r = 1/abs(i(v1))
-echo "rtest = $&r"
-show all
+let raw_iota = -i(vdd)
+print raw_iota
+
+* differential loop, voltage then current injection
+alter @vbp[acmag] = 0.5
+alter @vbn[acmag] = 0.5
+ac dec 20 1 10g
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 0.5
+alter @ibn[acmag] = 0.5
+ac dec 20 1 10g
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
+
+* common-mode loop, voltage then current injection
+alter @vbc[acmag] = 1
+ac dec 20 1 10g
+alter @vbc[acmag] = 0
+alter @ibc[acmag] = 1
+ac dec 20 1 10g
+alter @ibc[acmag] = 0
+
+* differential loop gain
+setplot ac1
+let vx = v(inp) - v(inn)
+let tv = -(v(sump) - v(sumn)) / vx
+let gain = (v(outp) - v(outn)) / vx
+let iy = ac2.vbp#branch - ac2.vbn#branch
+let ti = iy / (1 - iy)
+let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tdm_db = db(tdm)
+let tdm_deg = 180/pi*cph(tdm)
+meas ac raw_ugf when tdm_db=0 fall=last
+meas ac raw_dm_phase find tdm_deg at=raw_ugf
+let gain_db = db(gain[0])
+let dm_phase = raw_dm_phase
+while dm_phase > 0
+  let dm_phase = dm_phase - 360
+end
+let pm_deg = 180 + dm_phase
+let ugf_mhz = raw_ugf/1e6
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+
+* Take the common-mode phase modulo 360 degrees. At ss_cold the opened loop
+* can carry a right-half-plane pole from the tail conductance, and its phase
+* then climbs from 0 instead of falling.
+* common-mode loop gain
+setplot ac3
+let tvc = -v(cmsense) / v(cmgate)
+let iyc = ac4.vbc#branch
+let tic = iyc / (1 - iyc)
+let tcm = (tvc*tic - 1) / (tvc + tic + 2)
+let tcm_db = db(tcm)
+let tcm_deg = 180/pi*cph(tcm)
+meas ac raw_cm_ugf when tcm_db=0 fall=last
+meas ac raw_cm_phase find tcm_deg at=raw_cm_ugf
+let cm_phase = raw_cm_phase
+while cm_phase > 0
+  let cm_phase = cm_phase - 360
+end
+let cm_pm_deg = 180 + cm_phase
+echo "cm_pm_deg = $&cm_pm_deg"
+
+* swing from the incremental gain along a DC sweep
+dc vdp -0.9 0.9 0.005
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let ginc = db(deriv(vod)/deriv(vid))
+meas dc raw_swing_neg find vod when ginc=60 cross=1
+meas dc raw_swing_pos find vod when ginc=60 cross=last
+let swing_v = abs(raw_swing_neg)
+if abs(raw_swing_pos) < swing_v
+  let swing_v = abs(raw_swing_pos)
+end
+echo "swing_v = $&swing_v"
 .endc
 .end

@@ -11,9 +11,9 @@ XMout1 IB1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 XMout2 IB2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * common-mode divider
-XMvcmsw divtop EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Ron near 150 Ohm against 45 kOhm
-XRtop divtop VCM VSS sky130_fd_pr__res_high_po w=0.35 l=44.19
-XRbottom VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=44.19
+XMvcmsw divtop EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron near 400 Ohm, small W for leakage at ff_hot
+XRtop divtop VCM VSS sky130_fd_pr__res_high_po w=0.35 l=69.0 $ 70 kOhm less the switch, 13 uA at 1.8 V
+XRbottom VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=69.4
 XCvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * enable inverter

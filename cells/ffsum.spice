@@ -2,14 +2,14 @@
 .subckt ffsum OUT1P OUT1N OUT2P OUT2N QP QN VSS
 
 * first state, crossed
-* Rf1 = 278.9 kOhm, from model/drs.py; the crossing makes k1 positive
-XRF1P OUT1N QP VSS sky130_fd_pr__res_high_po w=0.35 l=279.4
-XRF1N OUT1P QN VSS sky130_fd_pr__res_high_po w=0.35 l=279.4
+* Rf1 = 250.92 kOhm, from model/drs.py; the crossing makes k1 positive
+XRF1P OUT1N QP VSS sky130_fd_pr__res_high_po w=0.35 l=251.22
+XRF1N OUT1P QN VSS sky130_fd_pr__res_high_po w=0.35 l=251.22
 
 * second state, straight
-* Rf2 = 100.0 kOhm, from model/drs.py
-XRF2P OUT2P QP VSS sky130_fd_pr__res_high_po w=0.35 l=99.54
-XRF2N OUT2N QN VSS sky130_fd_pr__res_high_po w=0.35 l=99.54
+* Rf2 = 100.00 kOhm, from model/drs.py
+XRF2P OUT2P QP VSS sky130_fd_pr__res_high_po w=0.35 l=99.53
+XRF2N OUT2N QN VSS sky130_fd_pr__res_high_po w=0.35 l=99.53
 
 * wire load estimate
 Cwire_qp QP VSS 8f

@@ -1,12 +1,9 @@
 * Second integrator
-.subckt int2 INP INN OUTP OUTN T0 T1 T2 T3 RST IBIAS VCM EN_B VDD VSS
+.subckt int2_rc INP INN OUTP OUTN SUMP SUMN T0 T1 T2 T3 RST VDD VSS
 
 * scaled values
-.param rin_length = 400.43  $ Ri2 = 400 kOhm, from model/drs.py
-.param cnom = 2.2           $ Cnom in pF, from model/drs.py
-
-* amplifier
-Xota sump sumn OUTP OUTN VCM IBIAS EN_B VDD VSS ota2
+.param rin_length = 401.04  $ Ri2 = 400.00 kOhm, from model/drs.py
+.param cnom = 1.8378        $ C2 nominal in pF, from model/drs.py
 
 * input resistors
 XRinp INP sumn VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length} $ Ri2 from model/drs.py
@@ -35,10 +32,13 @@ XMt2n bankn2 T2 sump VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 
 XMt3n bankn3 T3 sump VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * reset switches
-XMrstnp OUTP RST sumn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrstpp OUTP reset_b sumn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrstnn OUTN RST sump VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrstpn OUTN reset_b sump VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short the outputs together and the summing nodes together. A reset from
+* each output to its own summing node lets the input pair's common mode
+* follow the output down, and the amplifier can latch with both outputs low.
+XMrstno OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstpo OUTP reset_b OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrstni sump RST sumn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstpi sump reset_b sumn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinvn reset_b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinvp reset_b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -48,4 +48,11 @@ Cwire_sumn sumn VSS 20f
 Cwire_outp OUTP VSS 30f
 Cwire_outn OUTN VSS 30f
 
+.ends int2_rc
+
+* Keep the amplifier outside int2_rc so that a testbench can open the loop
+* at the amplifier inputs; int2 below closes it.
+.subckt int2 INP INN OUTP OUTN T0 T1 T2 T3 RST IBIAS VCM EN_B VDD VSS
+Xrc INP INN OUTP OUTN sump sumn T0 T1 T2 T3 RST VDD VSS int2_rc
+Xota sump sumn OUTP OUTN VCM IBIAS EN_B VDD VSS ota2
 .ends int2

@@ -265,6 +265,21 @@ def design(p1, p2):
     return Design(p1, p2, a1, a2, RIN_OHM, RIN_OHM - DAC_RON_OHM, c1, RI2_OHM, c2, rf1, RF2_OHM)
 
 
+def scale(loop, limit_dbfs, peak_count=8192):
+    """Design on the larger of the stable-limit and -3 dBFS worst peaks."""
+    peaks = [worst_peaks(loop, level, peak_count) for level in (limit_dbfs, -3.0)]
+    p1 = max(peak[0].max() for peak in peaks)
+    p2 = max(peak[1].max() for peak in peaks)
+    return design(p1, p2)
+
+
+def default_design():
+    """The design that the cells carry, from the default loop as built."""
+    loop = built_loop(DEFAULT_DELAY_NS, DEFAULT_OTA1_MHZ, DEFAULT_OTA2_MHZ, DEFAULT_SUM_NS)
+    limit = stable_limit(loop)[0]
+    return scale(loop, limit)
+
+
 def built_loop(delay_ns, ota1_mhz, ota2_mhz, sum_ns):
     return Loop(delay=delay_ns * 1e-9 / PERIOD_S, ota1_hz=ota1_mhz * 1e6, ota2_hz=ota2_mhz * 1e6, sum_s=sum_ns * 1e-9)
 
@@ -300,16 +315,12 @@ def main(argv=None):
 
     # take the worst peaks with delays off and on
     print(f"Worst peaks over {len(PHASES)} start phases, {args.peak_count} samples, after {BLANKED_BITS} bits (FS units)")
-    worst = {}
     for name, loop in (("ideal", ideal), ("built", built)):
         for level in (limit, -3.0):
             p1, p2 = worst_peaks(loop, level, args.peak_count)
-            worst[name, level] = (p1.max(), p2.max())
             for tone, v1, v2 in zip(TONES_HZ, p1, p2):
                 print(f"  {name:5s} {level:5.1f} dBFS {tone:8.0f} Hz  P1 {v1:.3f}  P2 {v2:.3f}")
-    p1 = max(worst["built", limit][0], worst["built", -3.0][0])
-    p2 = max(worst["built", limit][1], worst["built", -3.0][1])
-    result = design(p1, p2)
+    result = scale(built, limit, args.peak_count)
     print("Scaling on the larger of the stable-limit and -3 dBFS peaks of the built loop")
     for name, value in result.lines():
         print(f"  {name:34s} {value}")
