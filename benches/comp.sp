@@ -183,6 +183,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   meas tran raw_bit_rise_$k when v(bit$k)=$&vhalf rise=1 td=405n
   let lat_neg_$k = raw_dec_fall_$k - raw_clk2
   let lat_pos_$k = raw_dec_rise_$k - raw_clk3
+  if lat_neg_$k > 20n | lat_pos_$k > 20n
+    echo "comp: instance $k decided late or wrongly"
+  end
   let bit_fall = raw_bit_fall_$k - raw_clk2
   let bit_rise = raw_bit_rise_$k - raw_clk3
   let bit_fall_max = (bit_fall_max + bit_fall + abs(bit_fall_max - bit_fall))/2

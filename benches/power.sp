@@ -68,10 +68,10 @@ Cdout_high dout_high 0 5f
 Cdout_stop dout_stop 0 5f
 
 * start the first stages at each rail, so a self-held state would show
-.ic v(xlow.xloop.xint1.xota.stage1p)=0 v(xlow.xloop.xint1.xota.stage1n)=0
-.ic v(xlow.xloop.xint2.xota.stage1p)=0 v(xlow.xloop.xint2.xota.stage1n)=0
-.ic v(xhigh.xloop.xint1.xota.stage1p)={vdd} v(xhigh.xloop.xint1.xota.stage1n)={vdd}
-.ic v(xhigh.xloop.xint2.xota.stage1p)={vdd} v(xhigh.xloop.xint2.xota.stage1n)={vdd}
+.ic v(xlow.xloop.xint1.xota.xcore.stage1p)=0 v(xlow.xloop.xint1.xota.xcore.stage1n)=0
+.ic v(xlow.xloop.xint2.xota.xcore.stage1p)=0 v(xlow.xloop.xint2.xota.xcore.stage1n)=0
+.ic v(xhigh.xloop.xint1.xota.xcore.stage1p)={vdd} v(xhigh.xloop.xint1.xota.xcore.stage1n)={vdd}
+.ic v(xhigh.xloop.xint2.xota.xcore.stage1p)={vdd} v(xhigh.xloop.xint2.xota.xcore.stage1n)={vdd}
 
 .control
 save i(vdd_active) i(vdd_low) i(vdd_high) i(vdd_stop) v(ready_active)

@@ -7,14 +7,25 @@ Wake-up from enable to ready
 .include benches/ennead_drive.inc
 
 .control
-save v(vdd) v(en) v(ready) v(xdut.rst) v(xdut.ck_en) v(xdut.xloop.vcm)
+save v(vdd) v(en) v(ready) v(xdut.en_b) v(xdut.xloop.vcm)
 tran 1n 12u 0 4.8n
 
 * time from EN to READY
 let vhalf = v(vdd)[0] / 2
-meas tran t_en when v(en)=$&vhalf rise=1
-meas tran t_ready when v(ready)=$&vhalf rise=1
-let ready_us = (t_ready - t_en) * 1e6
+meas tran raw_t_en when v(en)=$&vhalf rise=1
+meas tran raw_t_ready when v(ready)=$&vhalf rise=1
+let ready_us = (raw_t_ready - raw_t_en) * 1e6
 echo "ready_us = $&ready_us"
+
+* time from EN_B falling until VCM stays within 1 mV of its final value
+meas tran raw_enb_fall when v(xdut.en_b)=$&vhalf fall=1
+let vcm = v(xdut.xloop.vcm)
+let vcm_final = vcm[length(vcm) - 1]
+let vcm_error = abs(vcm - vcm_final)
+meas tran raw_vcm_settled when vcm_error=1m fall=last
+let vcm_settle_us = (raw_vcm_settled - raw_enb_fall) * 1e6
+let vcm_v = vcm_final
+echo "vcm_settle_us = $&vcm_settle_us"
+echo "vcm_v = $&vcm_v"
 .endc
 .end

@@ -14,6 +14,13 @@ XM2 stage1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1.5 ad=18.56 as=18.5
 * tail
 XMtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, 5 times IBIAS
 
+* start-up pull-downs
+* Sink a little current from each first-stage output. In reset the input
+* pair's common mode follows the outputs, and without this the amplifier can
+* rest with both outputs at ground and the pair off.
+XMstartp stage1p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA, a few % of the branch
+XMstartn stage1n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * loads
 XM3 stage1p cmfb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 stage1n cmfb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

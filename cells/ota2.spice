@@ -14,6 +14,13 @@ XM2 stage1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.9
 * tail
 XMtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA, 2.5 times IBIAS
 
+* start-up pull-downs
+* Sink a little current from each first-stage output. In reset the input
+* pair's common mode follows the outputs, and without this the amplifier can
+* rest with both outputs at ground and the pair off.
+XMstartp stage1p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 uA, a few % of the branch
+XMstartn stage1n IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * loads
 XM3 stage1p cmfb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM4 stage1n cmfb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
