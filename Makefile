@@ -12,7 +12,7 @@ all: seq main
 
 # Run a short transistor conversion of the loop at one corner
 main:
-	signoff sim $(CONFIG) swing --corner $(CORNER) --out build/main
+	signoff sim $(CONFIG) swing --corner $(CORNER) --samples 0 --out build/main
 
 # Print the dynamic range scaling and the component values
 drs:
@@ -31,6 +31,11 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Plot the tt spectrum of the last signoff run
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_spectrum.py --file build/signoff/ennead/spec/sndr/tt/bits.txt \
+	  --out doc/sndr_spectrum_tt.png --label "sndr bench, schematic, tt, signoff run"
 
 clean:
 	rm -rf build
