@@ -63,8 +63,8 @@ Ibc 0 cmgate DC 0 AC 0
 * next stage, int2 input resistors and the Rf1 pair of the sum, plus wiring
 XRi2p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
 XRi2n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
-XRf1p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=280.4
-XRf1n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=280.4
+XRf1p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=325.16
+XRf1n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=325.16
 Cwire_outp outp 0 25f
 Cwire_outn outn 0 25f
 

@@ -4,7 +4,7 @@
 * scaled values
 .param rin_length = 99.53   $ Rin = 100.00 kOhm, from model/drs.py
 .param rdac_length = 98.53  $ Rdac = 99.00 kOhm, from model/drs.py
-.param cnom = 4.0378        $ C1 nominal in pF, from model/drs.py
+.param cnom = 4.0556        $ C1 nominal in pF, from model/drs.py
 
 * input resistors
 XRinp VIP sumn VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length} $ Rin from model/drs.py

@@ -3,7 +3,7 @@
 
 * scaled values
 .param rin_length = 401.04  $ Ri2 = 400.00 kOhm, from model/drs.py
-.param cnom = 1.8378        $ C2 nominal in pF, from model/drs.py
+.param cnom = 2.3767        $ C2 nominal in pF, from model/drs.py
 
 * input resistors
 XRinp INP sumn VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length} $ Ri2 from model/drs.py

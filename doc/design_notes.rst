@@ -30,7 +30,7 @@ Reset switches too weak at ss_cold
    At 1.62 V and -40 °C the standard-threshold transmission gates at
    mid-rail left 0.26 V of differential state in reset, from the DAC
    current through their on-resistance. Low-threshold devices of twice the
-   width bring it under 20 mV.
+   width bring it to about 20 mV.
 
 DC gain read low in the OTA1 testbench
    The inductor that closes the DC path first tied each output to VIP, so
@@ -60,3 +60,41 @@ Gain short of 70 dB
 Power-down leakage of the VCM divider
    The 10 µm divider switch leaked 0.39 µA at ff_hot. A 4 µm switch brought
    bias and both OTAs to 0.42 µA powered down.
+
+Comparator and DAC
+------------------
+
+Retiming flop followed the clock
+   The transmission gates of the first flop were written with gate and
+   source swapped, so BIT followed CKD instead of the decision. The devices
+   are now written drain, gate, source, like every other device.
+
+BIT inverted
+   Writing the slave latch from the inverted decision gave BIT = 1 for
+   QP < QN. The master now takes the SR latch's true output and BIT comes
+   from the slave's other side, so BIT is 1 when QP > QN.
+
+Logic leakage at ff_hot
+   The comparator leaked 0.56 µA and the DAC 0.15 µA in power-down at
+   ff_hot, all through pfet_01v8 devices of 0.15 µm length with the supply
+   across them. Every logic PMOS in both cells is now 0.25 µm long, which
+   brings both under 1 nA.
+
+td too long at ss_cold
+   The longer PMOS then raised the switching point of the td line's sensor,
+   and td reached 9.5 ns at ss_cold against 7.8 ns. A low-threshold PMOS
+   sensor behind a header on the inverted comparator clock, with a 38 kΩ
+   poly resistor and a 200 fF MIM capacitor, gives 5.1 ns at ff_hot and
+   7.1 ns at ss_cold.
+
+Scaling
+-------
+
+Loop delay assumed short
+   The first scaling assumed 8.0 ns from the comparator clock to the DAC
+   edge at the worst corner. The sndr bench then measured 8.35 ns at
+   ss_cold (6.74 ns at tt), because the DAC switches add their own delay to
+   the flop's. The scaling now assumes 8.4 ns. The stable limit moved from
+   -2.0 to -1.5 dBFS, P2 rose from 10.4 to 13.5, and C2 and Rf1 grew to
+   2.38 pF and 324.5 kΩ. The second state at ff_hot fell from 0.83 V to
+   0.64 V in the swing bench.
