@@ -98,3 +98,12 @@ Loop delay assumed short
    -2.0 to -1.5 dBFS, P2 rose from 10.4 to 13.5, and C2 and Rf1 grew to
    2.38 pF and 324.5 kΩ. The second state at ff_hot fell from 0.83 V to
    0.64 V in the swing bench.
+
+Simulation
+----------
+
+Loose tolerance spoils the spectrum
+   A sndr run at tt with reltol = 1e-3 cost half the CPU time of the run at
+   1e-4 but read 61.3 dB, with a DAC edge spread of 557 ps against 2.9 ps.
+   The timestep control places the clock and DAC edges too loosely at that
+   tolerance, so every simulation keeps reltol = 1e-4.

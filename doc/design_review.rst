@@ -24,9 +24,10 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Blocks sndr_tt and sndr_tran
      - A flop clocked td after the comparator clock retimes the latch and
        drives the DAC. The scaling includes td.
-     - The comp bench prints tau_ps, resolve_margin_ns and bit_spread_ps.
-       The sndr bench prints the DAC edge delay and its spread against CLK.
-       Results are in the README's table.
+     - The comp bench fits τ at 34 ps (tt) and 65 ps (ss_cold), with at
+       least 4.27 ns of resolve margin. The sndr bench reads a DAC edge
+       spread of 1.6 to 4.0 ps against CLK over the three corners. Met
+       (CI signoff run, schematic).
    * - R2
      - The ideal loop places the first state 6% under the int1_peak limit,
        and loop delay, OTA lag and tone choice eat that margin.
@@ -34,24 +35,30 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - The scaling script simulates the loop as built and scales on the
        worst peak over five tones and four start phases, at the stable limit
        and at -3 dBFS.
-     - ``make drs`` prints the peaks per tone with the delays off and on.
-       The swing bench runs at every corner with mismatch.
+     - ``make drs`` prints the peaks per tone with the delays off and on
+       (model). The swing bench at every corner with mismatch meets both
+       rows at tt and ss_cold. The first state reaches 0.80 V at ff_hot
+       with trim code 6, so int1_peak is pending until the nearest-code
+       search (CI signoff run, schematic).
    * - R3
      - Both integrators invert, so straight feedforward wiring makes k1
        negative and the loop oscillates, while the density bench still
        reads 0.70.
      - Blocks every loop row
      - Rf1 is crossed from OUT1N to QP and from OUT1P to QN.
-     - The signs bench prints the phase from VIP - VIN to QP - QN and the
-       loop-filter zero. Project rows hold both at every corner.
+     - The signs bench reads the loop-filter zero at 472 to 721 kHz and
+       -107 to -109° at 5 MHz, and the density bench reads 0.695 to 0.699.
+       Met (CI signoff run, schematic).
    * - R4
      - A running clock on every sequencer flop draws about 2 µA in power-down
        before any leakage.
      - Blocks ipd
      - Only the two synchroniser flops and a dlclkp clock gate see CLK in
        power-down. The comparator clock and the td line are gated by CK_EN.
-     - The power bench runs with CLK running and IREF off, and a second
-       macro with CLK stopped prints the clock's share as ipd_clock_ua.
+     - The power bench runs with CLK running and IREF off. The clock's
+       share, from a second macro with CLK stopped, is 0.18 µA at tt and
+       0.26 µA at ff_hot, of 0.76 µA in all. Met (CI signoff run,
+       schematic).
    * - R5
      - A floating second-stage gate in power-down can hold a state that
        draws about 20 µA through the reset switches and Rin.
@@ -59,22 +66,25 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Switches pull each OTA's first-stage outputs, each CMFB control node
        and every mirror gate to the rail that turns off what they drive.
      - The power bench starts the first-stage outputs at 0 V and at VDD in
-       two macros and prints the worse current as ipd_ua.
+       two macros. Both read 0.760 µA at ff_hot. Met (CI signoff run,
+       schematic).
    * - R6
      - One 4096-bit record at one tone spreads by 2.4 dB and hides the
        harmonics above 6.7 kHz, so it cannot judge 74 dB.
      - Degrades the margin of the sndr rows
      - The sndr bench takes 8192 bits at 3.125 kHz (bin 5), which keeps HD2
        and HD3 in band.
-     - ``make drs`` prints the SQNR spread over 16 records of 8192 bits
-       against the 65536-bit figure of the built loop.
+     - ``make drs`` reads 75.7 to 83.0 dB (median 79.8 dB) over 16
+       records of 8192 bits against 80.6 dB over 65536 bits (model). The
+       transistor loop reads 84.9 dB at tt (CI signoff run, schematic).
    * - R7
      - The whole macro costs about 0.9 CPU-seconds a period, and the planned
        runs would need 540 CPU-minutes.
      - Blocks the 30-minute aim
      - The swing and sndr benches drive ``loop`` without the sequencer,
        whose outputs are static while the loop converts.
-     - The README lists the CPU cost of every bench at tt.
+     - The README lists the CPU cost of every bench at tt. The CI run
+       takes 73 minutes on 8 cores, set by the sndr runs.
    * - C1
      - Nothing generated VCM and it was not a pin, so every bench drove it
        from a source. An unswitched 100 kΩ divider would also draw 9.9 µA in
@@ -82,9 +92,9 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Blocks ipd and the use of the macro
      - BIAS contains a VCM divider switched off by EN_B and decoupled by a
        MIM capacitor. Its current is part of the active budget.
-     - The wake bench prints vcm_settle_us, and a project row holds it to
-       the 12 reset cycles. The power and density benches run with the
-       divider in place.
+     - The wake bench reads 0.99 to 1.43 µs against the project row of
+       2.34 µs. The power and density benches run the whole macro with the
+       divider in place. Met (CI signoff run, schematic).
    * - C2
      - A CK_EN raised by a falling-edge flop after the release count gives
        its first decision at edge 13, so READY at edge 44 would expose the
@@ -92,5 +102,6 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Exposes a blanked bit
      - CK_EN rises in the CLK-low phase before edge 12, so the decisions at
        edges 12 to 43 are the 32 blanked bits and READY rises at edge 44.
-     - The logic bench that counts 32 decisions before the first bit
-       sampled with READY high is not built yet and is on the pending list.
+     - The sequencer's RTL follows this schedule. The logic bench that
+       counts 32 decisions before the first bit sampled with READY high is
+       not built yet and is on the pending list.
