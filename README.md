@@ -68,21 +68,23 @@ falls, every output returns to power-down at once. The clock may keep
 running in power-down, because only the synchroniser and one clock gate see
 it.
 
-Each trim bank is C = Cnom(0.78 + 0.036·code). The kit's RC spread over
-the corners lies within the bank's range, and the nearest code leaves at
-most ±2.2% of error.
+Each trim bank is C = Cnom(0.78 + 0.036·code), so it spans 0.78 to 1.32
+of Cnom. A hand calculation from the kit's corner spreads of res_high_po
+and the MIM capacitor puts the RC product between 0.78 and 1.24 of nominal,
+and the nearest code then leaves at most ±2.2% of error.
 
 ## Results
 
-The table shows the figures of the first cut. Each comes from the run named
-beside it, on the schematic with estimated wire loads. None comes from an
-extracted layout or from the model yet. Rows not yet met, and parts not yet
-built, are listed in `signoff/pending` with their reasons, and the CI run
-prints that list.
+The tables show the figures of the first cut, simulated on the schematic
+with estimated wire loads. None comes from an extracted layout, and none
+from the real-number model, which is not built yet. Rows not yet met, and
+parts not yet built, are listed in `signoff/pending` with their reasons,
+and the CI run prints that list.
 
-All figures in this table come from one `signoff run signoff/ennead.toml`
-made by `.ci/run` on a clean clone of the first cut, on the schematic. Rows
-with mismatch show the range over five fixed-seed samples.
+Every figure in the two tables below comes from the `signoff run
+signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
+fa3aa23, on the schematic. Rows with mismatch show the range over five
+fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -124,8 +126,9 @@ The spectrum below is the tt record of the same run, drawn by `make plots`
 
 ![SNDR spectrum at tt](doc/sndr_spectrum_tt.png)
 
-The scaling script reads 80.6 dB of SQNR for the ideal loop as built at
--3 dBFS and 3.125 kHz over 65536 bits, and 75.7 to 83.0 dB over 16 records
+The scaling script reads 80.6 dB of SQNR for the loop as it models it
+(single-pole OTAs, 8.4 ns of loop delay, no noise) at -3 dBFS and
+3.125 kHz over 65536 bits, and 75.7 to 83.0 dB over 16 records
 of 8192 bits with different start phases (model, `make drs`).
 
 ## Commands
@@ -151,10 +154,11 @@ means that everything that failed is on the pending list.
 
 Every bench is a plain ngspice deck under `benches/`. Signals and clocks
 come through a real source impedance with 0.5 ns edges, and each block is
-loaded by its next stage. The CPU cost below was measured at tt on this
-machine, one thread per run.
+loaded by its next stage. The cost below is in seconds of one core at tt
+on this machine, one thread per run. The four short benches were timed on
+their own, and the others are the run times of the same CI run.
 
-| Bench | Cell | Runs in CI | Clock periods | CPU s at tt | CPU s per period |
+| Bench | Cell | Runs in CI | Clock periods | Seconds at tt | Seconds per period |
 |---|---|---|---|---|---|
 | ota1 | int1 | 3 | AC and DC sweep | 12 | |
 | ota2 | int2 | 3 | AC | 1.2 | |
