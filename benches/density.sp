@@ -12,8 +12,5 @@ tran 1n 62u 0 4.8n
 
 * write what the decimator sees for the post script
 wrdata decimator.txt v(clk) v(ready) v(dout)
-
-* report the analysis time for the cost table
-rusage totcputime
 .endc
 .end

@@ -101,8 +101,5 @@ echo "ipd_high_ua = $&ipd_high_ua"
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_stopped_ua = $&ipd_stopped_ua"
 echo "ipd_clock_ua = $&ipd_clock_ua"
-
-* report the analysis time for the cost table
-rusage totcputime
 .endc
 .end

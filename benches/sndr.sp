@@ -15,8 +15,5 @@ set numdgt=12
 wrdata bits.txt v(bit)
 let dac = v(xdut.dp) - v(xdut.dn)
 wrdata edges.txt v(clk) dac
-
-* report the analysis time for the cost table
-rusage totcputime
 .endc
 .end

@@ -30,8 +30,5 @@ if -d2min > p2
 end
 echo "int1_peak_v = $&p1"
 echo "int2_peak_v = $&p2"
-
-* report the analysis time for the cost table
-rusage totcputime
 .endc
 .end

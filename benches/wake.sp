@@ -27,8 +27,5 @@ let vcm_settle_us = (raw_vcm_settled - raw_enb_fall) * 1e6
 let vcm_v = vcm_final
 echo "vcm_settle_us = $&vcm_settle_us"
 echo "vcm_v = $&vcm_v"
-
-* report the analysis time for the cost table
-rusage totcputime
 .endc
 .end
