@@ -1,16 +1,17 @@
 Ones density at 0.4 of full scale
-.include cells/ennead.spice
+.include cells/loop.spice
 .param vin_diff = 0
 .param vin_dc = 0.24
 .param vin_hz = 1k
-.param enable = 1.03u
-.include benches/ennead_drive.inc
+.include benches/loop_drive.inc
 
 .control
-save v(clk) v(ready) v(dout)
-tran 1n 62u 0 4.8n
+save v(bit)
+tran 1n 58.9u 0 4.8n
 
-* write what the decimator sees for the post script
-wrdata decimator.txt v(clk) v(ready) v(dout)
+* write the bitstream for the post script
+* The loop runs on the sequencer's schedule, so the bits counted from edge 44
+* are the ones that the macro gives after READY.
+wrdata bits.txt v(bit)
 .endc
 .end

@@ -4,8 +4,9 @@
 .param period = 195.3125n
 .param edge0 = 100n
 
-* supply
+* macro supply, and a bench supply for the sources around it
 Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
 
 * DAC references through their source impedance
 Vrefp vrefp_src 0 {vdd/2 + 0.3}
@@ -20,8 +21,8 @@ Vin vin_src 0 SIN({vdd/2 - vin_dc/2} {vin_diff/2} {vin_hz} 0 0 180)
 Rin vin_src vin 500
 
 * reference current with its output resistance
-Iref vdd iref 10u
-Riref vdd iref 10meg
+Iref bench iref 10u
+Riref bench iref 10meg
 
 * clock, rising edges at edge0 + k period
 Vclk clk_src 0 PULSE(0 {vdd} {edge0 - 0.25n} 0.5n 0.5n {period/2 - 0.5n} {period})

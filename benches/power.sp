@@ -1,9 +1,8 @@
-Supply current, converting and powered down
+Supply current powered down
 .include cells/ennead.spice
 
 .param period = 195.3125n
 .param edge0 = 100n
-.param enable = 1.03u
 
 * bench supply for the sources around the macros
 Vbench bench 0 {vdd}
@@ -18,9 +17,7 @@ Rip vip_src vip 500
 Vin vin_src 0 {vdd/2 - 0.12}
 Rin vin_src vin 500
 
-* reference current on for the active macro, off for the others
-Iref bench iref_on 10u
-Riref bench iref_on 10meg
+* reference current off
 Riref_off iref_off 0 10meg
 
 * clock, running and stopped
@@ -28,20 +25,12 @@ Vclk clk_src 0 PULSE(0 {vdd} {edge0 - 0.25n} 0.5n 0.5n {period/2 - 0.5n} {period
 Rclk clk_src clk 100
 Rclk_stop clk_stop 0 100
 
-* enable for the active macro
-Ven en_src 0 PWL(0 0 {enable} 0 {enable + 0.5n} {vdd})
-Ren en_src en 100
+* enable held low
 Ren_off en_off 0 100
 
 * trim code 6
 Rt_low trim_low 0 1k
 Rt_high trim_high bench 1k
-
-* active macro
-Vdd_active vdd_active 0 {vdd}
-xactive vip vin vrefp vrefn iref_on clk en
-+ trim_low trim_high trim_high trim_low trim_low trim_high trim_high trim_low
-+ dout_active ready_active vdd_active 0 ennead
 
 * powered down, first-stage outputs started low
 Vdd_low vdd_low 0 {vdd}
@@ -62,7 +51,6 @@ xstop vip vin vrefp vrefn iref_off clk_stop en_off
 + dout_stop ready_stop vdd_stop 0 ennead
 
 * decimator loads
-Cdout_active dout_active 0 5f
 Cdout_low dout_low 0 5f
 Cdout_high dout_high 0 5f
 Cdout_stop dout_stop 0 5f
@@ -72,21 +60,23 @@ Cdout_stop dout_stop 0 5f
 .ic v(xlow.xloop.xint2.xota.xcore.stage1p)=0 v(xlow.xloop.xint2.xota.xcore.stage1n)=0
 .ic v(xhigh.xloop.xint1.xota.xcore.stage1p)={vdd} v(xhigh.xloop.xint1.xota.xcore.stage1n)={vdd}
 .ic v(xhigh.xloop.xint2.xota.xcore.stage1p)={vdd} v(xhigh.xloop.xint2.xota.xcore.stage1n)={vdd}
+.ic v(xstop.xloop.xint1.xota.xcore.stage1p)=0 v(xstop.xloop.xint1.xota.xcore.stage1n)=0
+.ic v(xstop.xloop.xint2.xota.xcore.stage1p)=0 v(xstop.xloop.xint2.xota.xcore.stage1n)=0
 
 .control
-save i(vdd_active) i(vdd_low) i(vdd_high) i(vdd_stop) v(ready_active)
-tran 1n 19.7u 0 4.8n
+save i(vdd_low) i(vdd_high) i(vdd_stop)
+tran 1n 7.92u 0 4.8n
 
-* average over edges 60 to 100, whole periods
-let from = 100n + 60*195.3125n
-let to = 100n + 100*195.3125n
-meas tran raw_active avg i(vdd_active) from=$&from to=$&to
+* average over edges 30 to 40, whole periods
+* At ss_cold the low start still reads about 19% high over edges 20 to 30,
+* so the window starts at edge 30.
+let from = 100n + 30*195.3125n
+let to = 100n + 40*195.3125n
 meas tran raw_low avg i(vdd_low) from=$&from to=$&to
 meas tran raw_high avg i(vdd_high) from=$&from to=$&to
 meas tran raw_stop avg i(vdd_stop) from=$&from to=$&to
 
 * report supply currents drawn from each source
-let iactive_ma = -raw_active * 1e3
 let ipd_low_ua = -raw_low * 1e6
 let ipd_high_ua = -raw_high * 1e6
 let ipd_ua = ipd_low_ua
@@ -95,7 +85,6 @@ if ipd_high_ua > ipd_ua
 end
 let ipd_stopped_ua = -raw_stop * 1e6
 let ipd_clock_ua = ipd_low_ua - ipd_stopped_ua
-echo "iactive_ma = $&iactive_ma"
 echo "ipd_low_ua = $&ipd_low_ua"
 echo "ipd_high_ua = $&ipd_high_ua"
 echo "ipd_ua = $&ipd_ua"

@@ -1,14 +1,14 @@
-Wake-up from enable to ready
+Wake-up and conversion of the whole macro
 .include cells/ennead.spice
 .param vin_diff = 0
-.param vin_dc = 0
+.param vin_dc = 0.24
 .param vin_hz = 1k
 .param enable = 1.03u
 .include benches/ennead_drive.inc
 
 .control
-save v(vdd) v(en) v(ready) v(xdut.en_b) v(xdut.xloop.vcm)
-tran 1n 12u 0 4.8n
+save v(vdd) v(en) v(clk) v(ready) v(dout) v(xdut.bit) v(xdut.en_b) v(xdut.xloop.vcm) i(vdd)
+tran 1n 16.4u 0 4.8n
 
 * time from EN to READY
 let vhalf = v(vdd)[0] / 2
@@ -27,5 +27,18 @@ let vcm_settle_us = (raw_vcm_settled - raw_enb_fall) * 1e6
 let vcm_v = vcm_final
 echo "vcm_settle_us = $&vcm_settle_us"
 echo "vcm_v = $&vcm_v"
+
+* average the macro's own supply current over the 32 periods after READY
+* The window starts at the first CLK edge after READY rises and ends at the
+* edge that latches the 32nd bit, so it holds whole periods of conversion.
+let first_edge = ceil((raw_t_ready - 100n) / 195.3125n)
+let active_from = 100n + first_edge * 195.3125n
+let active_to = active_from + 32 * 195.3125n
+meas tran raw_active avg i(vdd) from=$&active_from to=$&active_to
+let iactive_ma = -raw_active * 1e3
+echo "iactive_ma = $&iactive_ma"
+
+* write what the decimator sees, with BIT, for the post script
+wrdata decimator.txt v(clk) v(ready) v(dout) v(xdut.bit)
 .endc
 .end

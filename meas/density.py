@@ -27,13 +27,13 @@ def worst_density(values, ideal):
     return float(values[np.argmax(np.abs(values - ideal))])
 
 
-def decimate(time, clock, ready, dout, count, rail=None):
-    """Latch DOUT the way the MCU's decimator does.
+def latch_edges(time, clock, ready, count, rail=None):
+    """Return the CLK edges at which the MCU's decimator latches DOUT.
 
     DOUT changes shortly after a CLK rising edge, so the bit launched at one
     edge is latched at the next. The first bit taken is the one latched at the
-    first edge where READY is already high. Returns the bits and that edge's
-    index counted from the first rising edge in the record.
+    first edge where READY is already high. Returns the `count` edge times and
+    the first one's index counted from the first rising edge in the record.
     """
     # Take every logic level from the clock's rail
     # READY or DOUT can sit low for the whole record, so their own maximum
@@ -51,19 +51,39 @@ def decimate(time, clock, ready, dout, count, rail=None):
     if first + count > edges.size:
         raise BitstreamError(f"only {edges.size - first} CLK edges follow READY, {count} bits asked")
 
-    # Latch the bits while READY stays high
+    # Keep the edges while READY stays high
     taken = slice(first, first + count)
     if not ready_levels[taken].all():
         drop = first + int(np.flatnonzero(ready_levels[taken] == 0)[0])
         raise BitstreamError(f"READY falls again before CLK edge {drop}")
-    bits = sample_levels(time, dout, edges[taken], rail, "dout")
-    return bits, first
+    return edges[taken], first
+
+
+def decimate(time, clock, ready, dout, count, rail=None):
+    """Latch `count` bits of DOUT after READY the way the MCU's decimator does.
+
+    Returns the bits and the first latching edge's index.
+    """
+    rail = logic_rail(clock, rail)
+    edges, first = latch_edges(time, clock, ready, count, rail)
+    return sample_levels(time, dout, edges, rail, "dout"), first
+
+
+def bit_errors(time, clock, ready, dout, bit, count, rail=None):
+    """Count the latched DOUT bits that differ from BIT latched at the same edges."""
+    rail = logic_rail(clock, rail)
+    edges, first = latch_edges(time, clock, ready, count, rail)
+    dout_bits = sample_levels(time, dout, edges, rail, "dout")
+    loop_bits = sample_levels(time, bit, edges, rail, "bit")
+    return int(np.count_nonzero(dout_bits != loop_bits)), dout_bits, first
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ones density of a bitstream in an ngspice wrdata file")
     parser.add_argument("--file", required=True, help="wrdata file, read from $SIGNOFF_DIR when set")
     parser.add_argument("--ready", action="store_true", help="read v(clk) v(ready) v(dout) and latch bits after READY")
+    parser.add_argument("--against-bit", action="store_true", help="with --ready, read BIT as a fourth vector and count where DOUT differs")
+    parser.add_argument("--name", default="ones_density", help="name of the printed density figure")
     parser.add_argument("--first", type=float, help="first sample instant in s, mid-bit, without --ready")
     parser.add_argument("--period", type=float, help="bit period in s, without --ready")
     parser.add_argument("--count", type=int, default=256, help="number of bits")
@@ -71,13 +91,21 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.ready and (arguments.first is None or arguments.period is None):
         parser.error("--first and --period are needed without --ready")
+    if arguments.against_bit and not arguments.ready:
+        parser.error("--against-bit needs --ready")
 
     try:
         path = run_path(arguments.file)
         print(f"density: reading {path}", flush=True)
 
         # Latch or sample the bits
-        if arguments.ready:
+        errors = None
+        if arguments.against_bit:
+            time, (clock, ready, dout, bit) = read_wrdata(path, 4)
+            errors, bits, edge = bit_errors(time, clock, ready, dout, bit, arguments.count, arguments.rail)
+            print(f"density: READY first seen high at CLK edge {edge}", flush=True)
+            print(f"density: DOUT differs from BIT at {errors} of {bits.size} edges", flush=True)
+        elif arguments.ready:
             time, (clock, ready, dout) = read_wrdata(path, 3)
             bits, edge = decimate(time, clock, ready, dout, arguments.count, arguments.rail)
             print(f"density: READY first seen high at CLK edge {edge}", flush=True)
@@ -90,9 +118,11 @@ def main(argv=None):
         print(f"density: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"ones_density = {density:.10g}")
+    print(f"{arguments.name} = {density:.10g}")
     if arguments.ready:
         print(f"ready_edge = {edge}")
+    if errors is not None:
+        print(f"dout_errors = {errors}")
     return 0
 
 

@@ -47,8 +47,12 @@ def known_bits():
     return bits
 
 
-def decimator_file(path, bits, delay=5e-9, ready_edge=READY_EDGE, edges=None, invert=False):
-    """Write v(clk) v(ready) v(dout) as the density bench does."""
+def decimator_file(path, bits, delay=5e-9, ready_edge=READY_EDGE, edges=None, invert=False, flips=None):
+    """Write v(clk) v(ready) v(dout) as the decimator sees them.
+
+    With `flips`, also write BIT as the wake bench does, launched at every
+    edge and inverted at the launching edges listed.
+    """
     edges = len(bits) if edges is None else edges
     bits = 1 - np.asarray(bits) if invert else np.asarray(bits)
     rising = EDGE0 + PERIOD * np.arange(edges)
@@ -66,10 +70,17 @@ def decimator_file(path, bits, delay=5e-9, ready_edge=READY_EDGE, edges=None, in
         launched = bits[int(np.searchsorted(rising + delay, instant, side="right")) - 1]
         events.append((instant, RAIL * launched * (instant >= ready_time)))
     dout = pwl(events, 0.0)
+    waves = [clock, ready, dout]
 
-    # Put the three on one time column
-    time = np.unique(np.concatenate([clock[0], ready[0], dout[0], [end]]))
-    vectors = [np.interp(time, *wave) for wave in (clock, ready, dout)]
+    # Build BIT with its planted differences
+    if flips is not None:
+        loop_bits = bits.copy()
+        loop_bits[list(flips)] ^= 1
+        waves.append(pwl([(rising[k] + delay, RAIL * loop_bits[k]) for k in range(edges)], 0.0))
+
+    # Put the waveforms on one time column
+    time = np.unique(np.concatenate([wave[0] for wave in waves] + [[end]]))
+    vectors = [np.interp(time, *wave) for wave in waves]
     write_wrdata(path, time, *vectors)
 
 
@@ -177,3 +188,43 @@ def test_module_reads_signoff_dir_and_fails_on_garbled_line(tmp_path):
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ones_density" not in result.stdout
+
+
+def test_dout_against_bit_counts_planted_differences(tmp_path, capsys):
+    print("flipping BIT at three launching edges inside the window and two outside")
+    path = tmp_path / "decimator.txt"
+    inside = [READY_EDGE, READY_EDGE + 17, READY_EDGE + COUNT - 1]
+    outside = [READY_EDGE - 1, READY_EDGE + COUNT]
+    decimator_file(path, known_bits(), flips=inside + outside)
+    assert run(path, "--against-bit", "--name", "dout_density") == 0
+    found = figures(capsys.readouterr().out)
+    assert int(found["dout_errors"]) == len(inside)
+    assert float(found["dout_density"]) == ONES / COUNT
+    assert "ones_density" not in found
+
+
+def test_dout_against_equal_bit_reads_zero(tmp_path, capsys):
+    print("comparing DOUT with an equal BIT over 32 bits")
+    path = tmp_path / "decimator.txt"
+    decimator_file(path, known_bits(), flips=[])
+    assert run(path, "--against-bit", "--count", "32") == 0
+    assert int(figures(capsys.readouterr().out)["dout_errors"]) == 0
+
+
+def test_inverted_bit_differs_at_every_edge(tmp_path, capsys):
+    print("inverting BIT at every launching edge")
+    path = tmp_path / "decimator.txt"
+    bits = known_bits()
+    decimator_file(path, bits, flips=range(bits.size))
+    assert run(path, "--against-bit") == 0
+    assert int(figures(capsys.readouterr().out)["dout_errors"]) == COUNT
+
+
+def test_against_bit_without_fourth_vector_fails(tmp_path, capsys):
+    print("asking for BIT from a file of three vectors")
+    path = tmp_path / "decimator.txt"
+    decimator_file(path, known_bits())
+    assert run(path, "--against-bit") != 0
+    captured = capsys.readouterr()
+    assert "dout_errors" not in captured.out
+    assert "columns" in captured.err
