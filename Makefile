@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ennead.toml
 CORNER ?= tt
 
-.PHONY: all main drs test pytest signoff plots clean
+.PHONY: all main drs test pytest signoff plots costs clean
 
 all: seq main
 
@@ -36,6 +36,10 @@ signoff:
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_spectrum.py --file build/signoff/ennead/spec/sndr/tt/bits.txt \
 	  --out doc/sndr_spectrum_tt.png --label "sndr bench, schematic, tt, signoff run"
+
+# Print the cost of each bench of the last signoff run
+costs:
+	$(PYTHON) scripts/run_costs.py --run build/signoff/ennead/spec
 
 clean:
 	rm -rf build

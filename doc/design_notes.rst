@@ -107,3 +107,31 @@ Loose tolerance spoils the spectrum
    1e-4 but read 61.3 dB, with a DAC edge spread of 557 ps against 2.9 ps.
    The timestep control places the clock and DAC edges too loosely at that
    tolerance, so every simulation keeps reltol = 1e-4.
+
+Verification
+------------
+
+CI run outgrew its two hours
+   The first cut's CI run took 73 minutes on 8 cores and 403 CPU-minutes.
+   The density bench ran the whole macro, at 1.8 CPU-seconds a period
+   against 0.34 for ``loop``, because the sequencer's standard cells
+   outnumber the analog devices. The power bench simulated a converting
+   macro beside three idle ones for 101 periods, 23 minutes a run. Once the
+   trim search and a drawn first integrator were added, the run was still
+   going at CI's limit of 120 minutes and nothing landed. The density bench
+   now drives ``loop`` with RST and CK_EN on the sequencer's schedule. The
+   power bench keeps only the three powered-down macros and averages over
+   edges 30 to 40. Active current comes from the wake bench, which also
+   converts for 32 bits after READY, so the whole macro is still seen
+   converting at every corner. Every bench has a time-out of about twice
+   its run, and the sndr runs, which set the length, start first. The
+   clean-clone CI run at 8ab4bda then took 58.6 minutes and 297
+   CPU-minutes.
+
+Active current from a powered-down deck
+   With a converting macro in the same deck as the three idle ones, the
+   timestep follows the converting macro and every idle macro is evaluated
+   at each of its points. In the first cut's CI run at fa3aa23 that deck
+   cost 13.5 CPU-seconds a period at tt. The three idle macros alone cost
+   4.3 CPU-seconds a period in the CI run at 8ab4bda, and active current
+   now comes from the wake bench.

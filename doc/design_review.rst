@@ -8,6 +8,12 @@ the test or run that covers the finding and gives its result so far. A
 result says which run produced it and whether it comes from the model or
 the schematic. Nothing in this table comes from an extracted layout yet.
 
+Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R14 to
+R19 come from a later reading of the verification plan against CI's limit
+of 120 minutes, after a run that passed it had landed nothing. Rows R8 to
+R13 and R18, R20 and R21 belong to the corner, layout and model work and
+are added with it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 12 26 26
@@ -56,8 +62,8 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Only the two synchroniser flops and a dlclkp clock gate see CLK in
        power-down. The comparator clock and the td line are gated by CK_EN.
      - The power bench runs with CLK running and IREF off. The clock's
-       share, from a second macro with CLK stopped, is 0.18 µA at tt and
-       0.26 µA at ff_hot, of 0.76 µA in all. Met (CI signoff run,
+       share, from a third macro with CLK stopped, is 0.18 µA at tt and
+       0.27 µA at ff_hot, of 0.77 µA in all. Met (CI run at 8ab4bda,
        schematic).
    * - R5
      - A floating second-stage gate in power-down can hold a state that
@@ -66,8 +72,8 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - Switches pull each OTA's first-stage outputs, each CMFB control node
        and every mirror gate to the rail that turns off what they drive.
      - The power bench starts the first-stage outputs at 0 V and at VDD in
-       two macros. Both read 0.760 µA at ff_hot. Met (CI signoff run,
-       schematic).
+       two macros. They read 0.767 and 0.767 µA at ff_hot, averaged over
+       edges 30 to 40. Met (CI run at 8ab4bda, schematic).
    * - R6
      - One 4096-bit record at one tone spreads by 2.4 dB and hides the
        harmonics above 6.7 kHz, so it cannot judge 74 dB.
@@ -76,15 +82,16 @@ the schematic. Nothing in this table comes from an extracted layout yet.
        and HD3 in band.
      - ``make drs`` reads 75.7 to 83.0 dB (median 79.8 dB) over 16
        records of 8192 bits against 80.6 dB over 65536 bits (model). The
-       transistor loop reads 84.9 dB at tt (CI signoff run, schematic).
+       transistor loop reads 84.9 dB at tt (CI run at 8ab4bda,
+       schematic).
    * - R7
      - The whole macro costs about 0.9 CPU-seconds a period, and the planned
        runs would need 540 CPU-minutes.
      - Blocks the 30-minute aim
      - The swing and sndr benches drive ``loop`` without the sequencer,
        whose outputs are static while the loop converts.
-     - The README lists the CPU cost of every bench at tt. The CI run
-       takes 73 minutes on 8 cores, set by the sndr runs.
+     - The README lists the cost of every bench at every corner. See R14
+       for the whole run.
    * - C1
      - Nothing generated VCM and it was not a pin, so every bench drove it
        from a source. An unswitched 100 kΩ divider would also draw 9.9 µA in
@@ -93,8 +100,8 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - BIAS contains a VCM divider switched off by EN_B and decoupled by a
        MIM capacitor. Its current is part of the active budget.
      - The wake bench reads 0.99 to 1.43 µs against the project row of
-       2.34 µs. The power and density benches run the whole macro with the
-       divider in place. Met (CI signoff run, schematic).
+       2.34 µs. The wake and power benches run the whole macro with the
+       divider in place. Met (CI run at 8ab4bda, schematic).
    * - C2
      - A CK_EN raised by a falling-edge flop after the release count gives
        its first decision at edge 13, so READY at edge 44 would expose the
@@ -105,3 +112,61 @@ the schematic. Nothing in this table comes from an extracted layout yet.
      - The sequencer's RTL follows this schedule. The logic bench that
        counts 32 decisions before the first bit sampled with READY high is
        not built yet and is on the pending list.
+   * - R14
+     - The first cut's CI run took 73 minutes and 403 CPU-minutes on 8
+       cores. The density bench ran the whole macro in 15 runs, and the
+       power bench four macros for 101 periods. With the trim search and a
+       drawn first integrator added, the run was still going at CI's limit
+       of 120 minutes, so nothing landed.
+     - Nothing lands
+     - The density bench drives ``loop`` on the sequencer's schedule. The
+       power bench keeps three powered-down macros over 41 periods. Active
+       current comes from the wake bench. The sndr runs start first and set
+       the length, and the run must end at most 10 minutes after the last
+       of them, with at most 1.8 times their CPU time.
+     - The clean-clone ``.ci/run`` at 8ab4bda took 58.6 minutes on 8 cores
+       and 297 CPU-minutes. The sndr runs took 169 CPU-minutes, so the run
+       used 1.76 times their CPU time, and it ended 26 s after the last of
+       them. Met (README cost table).
+   * - R15
+     - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
+       sound loop reads under 74 dB by chance. The
+       scaling script's built loop reads 70.2 to 84.4 dB (median 78.2 dB)
+       over 48 start phases with 4096 bits at 6.25 kHz, against 75.7 to
+       84.7 dB (median 79.9 dB) with 8192 bits at 3.125 kHz (model,
+       ``python3 -m model.drs --records 48 --record-bits 4096`` and
+       ``8192``).
+     - Blocks sndr_tran
+     - The sndr record stays at 8192 bits at 3.125 kHz, and the run is
+       fitted to its length instead.
+     - sndr_tran reads 84.9, 86.9 and 75.5 dB at tt, ss_cold and ff_hot (CI run at
+       8ab4bda, schematic). Met.
+   * - R16
+     - Row iactive read the power bench's active macro. With that macro
+       taken out of the power bench no bench prints the figure, and the row
+       fails unrun.
+     - Fails iactive
+     - The row reads ``wake.iactive_ma``, the macro's own supply current
+       over the 32 whole periods after READY, input at 0.4 of full scale.
+     - iactive reads 0.401 mA at tt (0.378 at ss_cold and 0.418 at ff_hot
+       are printed too). Met (CI run at 8ab4bda, schematic).
+   * - R17
+     - With density on ``loop``, a slip where the sequencer meets the loop,
+       such as RST and CK_EN swapped, leaves the integrators in reset while
+       READY still rises and DOUT follows BIT. Every loop bench drives those
+       pins from sources and reads its usual figures.
+     - Hides a whole-circuit fault
+     - The wake bench converts at 0.4 of full scale for 32 bits after
+       READY. Project rows hold the ones density of DOUT between 0.6 and
+       0.8 and the count of bits where DOUT differs from BIT at 0.
+     - dout_density reads 0.719 (23 ones in 32 bits) and dout_errors 0 at
+       every corner. Met (CI run at 8ab4bda, schematic).
+   * - R19
+     - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
+       of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run
+       would then stop CI before its own failure is reported.
+     - Nothing lands
+     - The sndr bench gets 85 minutes. Every other bench gets about twice
+       its measured run.
+     - The bench table in the sign-off configuration. The sndr runs took
+       55 to 58 minutes in the CI run at 8ab4bda.

@@ -292,7 +292,8 @@ def main(argv=None):
     parser.add_argument("--sum-ns", type=float, default=DEFAULT_SUM_NS, help="sum node time constant")
     parser.add_argument("--count", type=int, default=65536, help="samples in the stable-limit search")
     parser.add_argument("--peak-count", type=int, default=8192, help="samples in each peak run")
-    parser.add_argument("--records", type=int, default=16, help="8192-bit records for the SQNR spread")
+    parser.add_argument("--records", type=int, default=16, help="short records for the SQNR spread")
+    parser.add_argument("--record-bits", type=int, default=8192, help="bits in each short record, with the tone in bin 5")
     args = parser.parse_args(argv)
 
     ideal = Loop()
@@ -332,16 +333,16 @@ def main(argv=None):
     print(f"Scaled loop at -3 dBFS: first state {s1.max() * FULL_SCALE_V:.3f} V, second {s2.max() * FULL_SCALE_V:.3f} V")
 
     # read the SQNR spread of short records
-    tone = coherent_tone(3125.0, 8192)
+    tone = coherent_tone(5 * CLOCK_HZ / args.record_bits, args.record_bits)
     level = 10 ** (-3 / 20)
     phases = np.linspace(0, 2 * np.pi, args.records, endpoint=False)
-    run = simulate(built, np.full(args.records, level), tone, phases, 8192 + 256)
+    run = simulate(built, np.full(args.records, level), tone, phases, args.record_bits + 256)
     values = np.array([sqnr_db(bits[256:], tone) for bits in run.bits])
-    long_run = simulate(built, [level], coherent_tone(3125.0, 65536), 0.0, 65536 + 256)
-    long_value = sqnr_db(long_run.bits[0][256:], coherent_tone(3125.0, 65536))
+    long_run = simulate(built, [level], coherent_tone(tone, 65536), 0.0, 65536 + 256)
+    long_value = sqnr_db(long_run.bits[0][256:], coherent_tone(tone, 65536))
     print(f"SQNR at -3 dBFS, {tone:.0f} Hz, built loop: 65536 bits {long_value:.1f} dB")
     print(
-        f"  {args.records} records of 8192 bits: min {values.min():.1f}, median {np.median(values):.1f}, "
+        f"  {args.records} records of {args.record_bits} bits: min {values.min():.1f}, median {np.median(values):.1f}, "
         f"max {values.max():.1f}, sigma {values.std():.2f} dB"
     )
     return 0

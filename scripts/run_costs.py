@@ -1,0 +1,85 @@
+# Bench costs of a sign-off run
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+PERIOD = 195.3125e-9
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)([fpnum]?)\b", re.MULTILINE)
+
+
+def stop_time(deck):
+    """Return the stop time of the first transient in a run deck, or None."""
+    match = TRAN.search(deck.read_text())
+    if match is None:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def collect(folder):
+    """Return {bench: {corner: [seconds]}}, periods and run spans of every run."""
+    seconds = defaultdict(lambda: defaultdict(list))
+    periods = {}
+    spans = []
+    for deck in sorted(folder.glob("*/*/run.sp")) + sorted(folder.glob("*/*/*/run.sp")):
+        log = deck.with_name("run.log")
+        if not log.is_file():
+            raise SystemExit(f"run_costs: {deck.parent} has no run.log, so its run did not finish")
+        parts = deck.parent.relative_to(folder).parts
+        bench, corner = parts[0], parts[1].split("_sample_")[0]
+        start, end = deck.stat().st_mtime, log.stat().st_mtime
+        seconds[bench][corner].append(end - start)
+        spans.append((bench, start, end))
+        stop = stop_time(deck)
+        if stop is not None:
+            periods[bench] = round(stop / PERIOD)
+    if not spans:
+        raise SystemExit(f"run_costs: no run under {folder}")
+    return seconds, periods, spans
+
+
+def span_text(values):
+    low, high = min(values), max(values)
+    return f"{low:.0f}" if high - low < 1 else f"{low:.0f} to {high:.0f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the cost of each bench of a signoff run as a Markdown table")
+    parser.add_argument("--run", default="build/signoff/ennead/spec", help="the run's spec folder")
+    parser.add_argument("--longest", default="sndr", help="the bench that sets the run's length")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.run)
+    print(f"run_costs: reading run folders under {folder}", file=sys.stderr)
+    seconds, periods, spans = collect(folder)
+
+    # Print one line a bench, longest first
+    print("| Bench | Runs | Clock periods | " + " | ".join(f"Seconds a run at {c}" for c in CORNERS) + " | CPU-minutes |")
+    print("|---" * (4 + len(CORNERS)) + "|")
+    totals = {bench: sum(sum(times) for times in corners.values()) for bench, corners in seconds.items()}
+    for bench in sorted(totals, key=totals.get, reverse=True):
+        runs = sum(len(times) for times in seconds[bench].values())
+        cells = [span_text(seconds[bench][c]) if seconds[bench][c] else "" for c in CORNERS]
+        period_text = str(periods[bench]) if bench in periods else "AC or DC"
+        print(f"| {bench} | {runs} | {period_text} | " + " | ".join(cells) + f" | {totals[bench] / 60:.1f} |")
+
+    # Sum the run and compare it with its longest bench
+    first = min(start for _, start, _ in spans)
+    last = max(end for _, _, end in spans)
+    longest = [end for bench, _, end in spans if bench == arguments.longest]
+    whole = sum(totals.values()) / 60
+    print()
+    print(f"All simulations: {whole:.1f} CPU-minutes, {(last - first) / 60:.1f} minutes from the first start to the last end.")
+    if longest:
+        print(f"The {arguments.longest} runs: {totals[arguments.longest] / 60:.1f} CPU-minutes,"
+              f" the last ending {(max(longest) - first) / 60:.1f} minutes after the first start"
+              f" and {(last - max(longest)) / 60:.1f} minutes before the last run's end.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

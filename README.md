@@ -83,15 +83,17 @@ and the CI run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-fa3aa23, on the schematic. Rows with mismatch show the range over five
-fixed-seed samples.
+8ab4bda, on the schematic. Rows with mismatch show the range over five
+fixed-seed samples. The density row comes from `loop` driven on the
+sequencer's schedule, and the wake, iactive and ipd rows from the whole
+macro.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | sndr_tt, sndr_tran: SNDR in 20 kHz, -3 dBFS, 3.125 kHz, 8192 bits (dB) | at least 74 | 84.9 | 86.9 | 75.5 | met |
 | int1_peak: first-integrator peak (V) | at most 0.68 | 0.46 to 0.55 | 0.37 to 0.42 | 0.72 to 0.80 | missed at ff_hot, pending |
 | int2_peak: second-integrator peak (V) | at most 0.80 | 0.17 to 0.25 | 0.13 to 0.16 | 0.43 to 0.64 | met |
-| density: ones density at 0.4 of full scale | 0.68 to 0.72 | 0.695 to 0.699 | 0.695 to 0.699 | 0.695 to 0.699 | met |
+| density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.699 | 0.695 to 0.699 | 0.695 to 0.699 | met |
 | ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 71.0 | 71.6 | 69.4 | met |
 | ota1_pm: OTA1 phase margin (deg) | at least 55 | 79.1 | 92.5 | 67.2 | met |
 | ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 81.2 | 86.8 | 75.7 | met |
@@ -99,14 +101,16 @@ fixed-seed samples.
 | ota2_pm: OTA2 phase margin (deg) | at least 55 | 72.6 | 83.0 | 64.3 | met |
 | ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.8 | 83.3 | 76.8 | met |
 | wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | met |
-| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.18 | 0.15 | 0.76 | met |
-| iactive: active current at 1.8 V (mA) | at most 0.7 | 0.40 | | | met |
+| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | met |
+| iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | 0.38 (printed) | 0.42 (printed) | met |
 | sndr_model, model_agree | | | | | model not built, pending |
 
 The project adds rows of its own for the cases found in review.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| dout_density: ones density of DOUT, 32 bits after READY, 0.4 of full scale | 0.6 to 0.8 | 0.719 | 0.719 | 0.719 |
+| dout_errors: bits after READY where DOUT differs from BIT | at most 0 | 0 | 0 | 0 |
 | vcm_settle: VCM settled to 1 mV after EN_B falls (µs) | at most 2.34 | 1.21 | 1.43 | 0.99 |
 | signs_zero: loop-filter zero (kHz) | 300 to 900 | 573 | 472 | 721 |
 | signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -107.6 | -106.8 | -108.6 |
@@ -121,6 +125,10 @@ both integrators at trim code 6 at every corner. At ff_hot the RC product
 is about 0.78 of nominal, so the integrator gains and the first state
 grow. The benches will find the nearest code at each corner next.
 
+The power bench prints the share of the running clock as well. With CLK
+stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
+so the clock accounts for 0.18 and 0.27 µA of the totals above.
+
 The spectrum below is the tt record of the same run, drawn by `make plots`
 (scripts/plot_spectrum.py) from the bitstream that the sndr bench wrote.
 
@@ -129,7 +137,11 @@ The spectrum below is the tt record of the same run, drawn by `make plots`
 The scaling script reads 80.6 dB of SQNR for the loop as it models it
 (single-pole OTAs, 8.4 ns of loop delay, no noise) at -3 dBFS and
 3.125 kHz over 65536 bits, and 75.7 to 83.0 dB over 16 records
-of 8192 bits with different start phases (model, `make drs`).
+of 8192 bits with different start phases (model, `make drs`). Over 48
+start phases it reads 75.7 to 84.7 dB with 8192 bits at 3.125 kHz and
+70.2 to 84.4 dB with 4096 bits at 6.25 kHz (model, `python3 -m model.drs
+--records 48 --record-bits N`). A 4096-bit record can read under 74 dB on
+a sound loop, so the sndr bench keeps 8192 bits.
 
 ## Commands
 
@@ -139,6 +151,7 @@ of 8192 bits with different start phases (model, `make drs`).
 | `make test` | The test command. Runs pytest, then `signoff run` whole on every configuration in `signoff/` |
 | `make drs` | Prints the dynamic range scaling and every component value |
 | `make plots` | Draws the tt spectrum of the last signoff run into `doc/` (needs matplotlib) |
+| `make costs` | Prints the run time of every bench of the last signoff run, as in the cost table below |
 | `make seq` | Synthesises the sequencer only |
 
 CI runs `.ci/run`, which installs the Python packages, checks the tools and
@@ -154,33 +167,60 @@ means that everything that failed is on the pending list.
 
 Every bench is a plain ngspice deck under `benches/`. Signals and clocks
 come through a real source impedance with 0.5 ns edges, and each block is
-loaded by its next stage. The cost below is in seconds of one core at tt
-on this machine, one thread per run. The four short benches were timed on
-their own, and the others are the run times of the same CI run.
+loaded by its next stage. Every simulation runs at reltol = 1e-4, one
+thread per run.
 
-| Bench | Cell | Runs in CI | Clock periods | Seconds at tt | Seconds per period |
-|---|---|---|---|---|---|
-| ota1 | int1 | 3 | AC and DC sweep | 12 | |
-| ota2 | int2 | 3 | AC | 1.2 | |
-| comp | comp and dac | 3 | input sweep and DC sweep | 160 | |
-| signs | loop | 3 | AC | 1.4 | |
-| swing | loop | 15 | 558 | 185 | 0.33 |
-| density | ennead | 15 | 317 | 577 | 1.8 |
-| sndr | loop | 3 | 8241 | 2776 | 0.34 |
-| wake | ennead | 3 | 61 | 103 | 1.7 |
-| power | four ennead macros | 3 | 101 | 1360 | 13.5 |
+| Bench | Cell | What it shows |
+|---|---|---|
+| sndr | loop | SNDR at -3 dBFS and 3.125 kHz over 8192 bits from edge 44, and the DAC edge spread |
+| swing | loop | Peaks of both integrator states at -3 dBFS and 10 kHz over 512 bits from edge 44 |
+| density | loop | Ones density at 0.4 of full scale over 256 bits from edge 44 |
+| wake | ennead | EN to READY, VCM settling, then 32 bits of DOUT after READY at 0.4 of full scale with the active current over those periods |
+| power | three ennead macros | Power-down current with the first stages started at either rail, and with CLK stopped, over edges 30 to 40 |
+| comp | comp and dac | Comparator resolution against input, td, resolve margin and DAC switch resistance |
+| ota1, ota2 | int1, int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, and OTA1's swing |
+| signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN |
 
-A 64-period run of `loop` alone took 17.4 CPU-seconds at tt (0.27 s per
-period) before the long benches were written. The `ennead` macro costs
-five to six times as much per period as `loop`, because the sequencer's
-standard cells outnumber the analog devices. The benches for the swing and
-SNDR therefore drive `loop` with its control pins held at their running
-levels, and only the density, wake and power benches run the whole macro.
+The swing, sndr and density benches drive `loop` with RST and CK_EN from
+sources on the sequencer's schedule (reset released at edge 12, bits
+counted from edge 44). The sequencer's standard cells outnumber the analog
+devices, so `ennead` costs about five times as much per period as `loop`.
+The wake bench runs the whole macro, sequencer included, through wake-up
+and conversion at every corner, so a fault where the sequencer meets the
+loop still shows.
 
-The whole CI run took 73 minutes on 8 cores, 403 CPU-minutes in all. The
-three sndr runs, at about 46 minutes each, start only after the shorter
-benches and set the length.
+### Cost
 
-The sndr record stays at 8192 bits, because the whole run stays under 100
-minutes on 8 cores. Every simulation runs at reltol = 1e-4. A sndr run at
-1e-3 took half the time but read 61.3 dB, with 557 ps of DAC edge spread.
+The table below comes from the clean-clone `.ci/run` at commit 8ab4bda on
+this machine (8 cores), printed by `make costs`. Each figure is the wall
+time of one run on its own core, so it stands for its CPU time. Rows with
+mismatch give the range over five samples.
+
+| Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
+|---|---|---|---|---|---|---|
+| sndr | 3 | 8241 | 3394 | 3467 | 3281 | 169.0 |
+| swing | 15 | 558 | 230 to 241 | 220 to 244 | 215 to 235 | 57.3 |
+| density | 15 | 302 | 126 to 146 | 131 to 142 | 118 to 137 | 33.4 |
+| comp | 3 | sweeps | 315 | 346 | 312 | 16.2 |
+| wake | 3 | 84 | 221 | 221 | 192 | 10.6 |
+| power | 3 | 41 | 176 | 188 | 184 | 9.1 |
+| ota1 | 3 | AC and DC | 13 | 13 | 14 | 0.7 |
+| signs | 3 | AC | 0.7 | 0.7 | 0.6 | 0.0 |
+| ota2 | 3 | AC | 0.4 | 0.4 | 0.4 | 0.0 |
+
+The whole `.ci/run` took 58.6 minutes and 297 CPU-minutes (user time of
+every process, pytest and synthesis included). The three sndr runs start
+first, 22 s into the run, and take 169 CPU-minutes. The last of them ended
+26 s before the run did, and every other bench was done by minute 32. The
+run therefore used 1.76 times the CPU time of the sndr runs. The planted
+fault reran ota1_pm at three corners in 18 s.
+
+Each bench has a time-out of about twice its run in the configuration, so
+a run that slows down fails at once. The sndr runs get 85 minutes instead,
+because twice their run would outlast CI's own limit of 120 minutes. The
+comp bench's time-out was raised from 8 to 12 minutes after this run,
+which changes nothing that it simulates.
+
+The sndr record stays at 8192 bits (see the spread under Results), and
+every simulation keeps reltol = 1e-4. A sndr run at 1e-3 took half the
+time but read 61.3 dB, with 557 ps of DAC edge spread.
