@@ -9,7 +9,7 @@ result says which run produced it and whether it comes from the model or
 the schematic. Nothing in this table comes from an extracted layout yet.
 
 Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R14 to
-R19 come from a later reading of the verification plan against CI's limit
+R17 and R19 come from a later reading of the verification plan against CI's limit
 of 120 minutes, after a run that passed it had landed nothing. Rows R8 to
 R13 and R18, R20 and R21 belong to the corner, layout and model work and
 are added with it.
