@@ -100,15 +100,15 @@ def main(argv=None):
 
         # Latch or sample the bits
         errors = None
-        if arguments.against_bit:
-            time, (clock, ready, dout, bit) = read_wrdata(path, 4)
-            errors, bits, edge = bit_errors(time, clock, ready, dout, bit, arguments.count, arguments.rail)
+        if arguments.ready:
+            time, vectors = read_wrdata(path, 4 if arguments.against_bit else 3)
+            if arguments.against_bit:
+                errors, bits, edge = bit_errors(time, *vectors, arguments.count, arguments.rail)
+            else:
+                bits, edge = decimate(time, *vectors, arguments.count, arguments.rail)
             print(f"density: READY first seen high at CLK edge {edge}", flush=True)
-            print(f"density: DOUT differs from BIT at {errors} of {bits.size} edges", flush=True)
-        elif arguments.ready:
-            time, (clock, ready, dout) = read_wrdata(path, 3)
-            bits, edge = decimate(time, clock, ready, dout, arguments.count, arguments.rail)
-            print(f"density: READY first seen high at CLK edge {edge}", flush=True)
+            if errors is not None:
+                print(f"density: DOUT differs from BIT at {errors} of {bits.size} edges", flush=True)
         else:
             time, (bit,) = read_wrdata(path, 1)
             bits = sample_bits(time, bit, arguments.first, arguments.period, arguments.count, arguments.rail)

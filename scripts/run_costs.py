@@ -10,22 +10,26 @@ PERIOD = 195.3125e-9
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)([fpnum]?)\b", re.MULTILINE)
+SWEEPS = {"AC": re.compile(r"^\s*ac\s", re.MULTILINE), "DC": re.compile(r"^\s*dc\s", re.MULTILINE)}
 
 
-def stop_time(deck):
-    """Return the stop time of the first transient in a run deck, or None."""
-    match = TRAN.search(deck.read_text())
+def analyses(deck):
+    """Describe a run deck's analyses: clock periods of its transient, and its sweeps."""
+    text = deck.read_text()
+    sweeps = [name for name, pattern in SWEEPS.items() if pattern.search(text)]
+    match = TRAN.search(text)
     if match is None:
-        return None
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+        return " and ".join(sweeps) or "none"
+    periods = round(float(match.group(1)) * SCALE.get(match.group(2), 1.0) / PERIOD)
+    return f"{periods}" + (" and " + " and ".join(sweeps) if sweeps else "")
 
 
 def collect(folder):
-    """Return {bench: {corner: [seconds]}}, periods and run spans of every run."""
+    """Return {bench: {corner: [seconds]}}, analyses and run spans of every run."""
     seconds = defaultdict(lambda: defaultdict(list))
     periods = {}
     spans = []
-    for deck in sorted(folder.glob("*/*/run.sp")) + sorted(folder.glob("*/*/*/run.sp")):
+    for deck in sorted(folder.glob("*/*/run.sp")):
         log = deck.with_name("run.log")
         if not log.is_file():
             raise SystemExit(f"run_costs: {deck.parent} has no run.log, so its run did not finish")
@@ -34,9 +38,7 @@ def collect(folder):
         start, end = deck.stat().st_mtime, log.stat().st_mtime
         seconds[bench][corner].append(end - start)
         spans.append((bench, start, end))
-        stop = stop_time(deck)
-        if stop is not None:
-            periods[bench] = round(stop / PERIOD)
+        periods[bench] = analyses(deck)
     if not spans:
         raise SystemExit(f"run_costs: no run under {folder}")
     return seconds, periods, spans
@@ -44,7 +46,9 @@ def collect(folder):
 
 def span_text(values):
     low, high = min(values), max(values)
-    return f"{low:.0f}" if high - low < 1 else f"{low:.0f} to {high:.0f}"
+    digits = 1 if high < 10 else 0
+    same = high - low < 10 ** -digits
+    return f"{high:.{digits}f}" if same else f"{low:.{digits}f} to {high:.{digits}f}"
 
 
 def main(argv=None):
@@ -64,8 +68,7 @@ def main(argv=None):
     for bench in sorted(totals, key=totals.get, reverse=True):
         runs = sum(len(times) for times in seconds[bench].values())
         cells = [span_text(seconds[bench][c]) if seconds[bench][c] else "" for c in CORNERS]
-        period_text = str(periods[bench]) if bench in periods else "AC or DC"
-        print(f"| {bench} | {runs} | {period_text} | " + " | ".join(cells) + f" | {totals[bench] / 60:.1f} |")
+        print(f"| {bench} | {runs} | {periods[bench]} | " + " | ".join(cells) + f" | {totals[bench] / 60:.1f} |")
 
     # Sum the run and compare it with its longest bench
     first = min(start for _, start, _ in spans)

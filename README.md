@@ -194,14 +194,15 @@ loop still shows.
 The table below comes from the clean-clone `.ci/run` at commit 8ab4bda on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
-mismatch give the range over five samples.
+mismatch give the range over five samples. The clock periods are those of
+each deck's transient, and AC and DC name its sweeps.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
 | sndr | 3 | 8241 | 3394 | 3467 | 3281 | 169.0 |
 | swing | 15 | 558 | 230 to 241 | 220 to 244 | 215 to 235 | 57.3 |
 | density | 15 | 302 | 126 to 146 | 131 to 142 | 118 to 137 | 33.4 |
-| comp | 3 | sweeps | 315 | 346 | 312 | 16.2 |
+| comp | 3 | 5 and DC | 315 | 346 | 312 | 16.2 |
 | wake | 3 | 84 | 221 | 221 | 192 | 10.6 |
 | power | 3 | 41 | 176 | 188 | 184 | 9.1 |
 | ota1 | 3 | AC and DC | 13 | 13 | 14 | 0.7 |
