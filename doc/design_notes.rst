@@ -104,7 +104,9 @@ Simulation
 
 Loose tolerance spoils the spectrum
    A sndr run at tt with reltol = 1e-3 cost half the CPU time of the run at
-   1e-4 but read 61.3 dB, with a DAC edge spread of 557 ps against 2.9 ps.
+   1e-4 but read 61.3 dB, with a DAC edge spread of 557 ps against 2.9 ps
+   (schematic, made while the first cut was brought up, commit not
+   recorded).
    The timestep control places the clock and DAC edges too loosely at that
    tolerance, so every simulation keeps reltol = 1e-4.
 
@@ -135,3 +137,9 @@ Active current from a powered-down deck
    cost 13.5 CPU-seconds a period at tt. The three idle macros alone cost
    4.3 CPU-seconds a period in the CI run at 8ab4bda, and active current
    now comes from the wake bench.
+
+Comparator bench time-out too short
+   The comp bench's time-out was first set to 8 minutes, twice the 200 to
+   230 s that an earlier trial run on another machine had measured. In the
+   CI run at 8ab4bda it took 312 to 346 s, so a machine 40% slower would
+   have failed it by time-out. It now has 12 minutes, twice this run.

@@ -33,7 +33,7 @@ are added with it.
      - The comp bench fits τ at 34 ps (tt) and 65 ps (ss_cold), with at
        least 4.27 ns of resolve margin. The sndr bench reads a DAC edge
        spread of 1.6 to 4.0 ps against CLK over the three corners. Met
-       (CI signoff run, schematic).
+       (CI run at 8ab4bda, schematic).
    * - R2
      - The ideal loop places the first state 6% under the int1_peak limit,
        and loop delay, OTA lag and tone choice eat that margin.
@@ -45,7 +45,7 @@ are added with it.
        (model). The swing bench at every corner with mismatch meets both
        rows at tt and ss_cold. The first state reaches 0.80 V at ff_hot
        with trim code 6, so int1_peak is pending until the nearest-code
-       search (CI signoff run, schematic).
+       search (CI run at 8ab4bda, schematic).
    * - R3
      - Both integrators invert, so straight feedforward wiring makes k1
        negative and the loop oscillates, while the density bench still
@@ -54,7 +54,7 @@ are added with it.
      - Rf1 is crossed from OUT1N to QP and from OUT1P to QN.
      - The signs bench reads the loop-filter zero at 472 to 721 kHz and
        -107 to -109° at 5 MHz, and the density bench reads 0.695 to 0.699.
-       Met (CI signoff run, schematic).
+       Met (CI run at 8ab4bda, schematic).
    * - R4
      - A running clock on every sequencer flop draws about 2 µA in power-down
        before any leakage.

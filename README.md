@@ -184,7 +184,9 @@ thread per run.
 The swing, sndr and density benches drive `loop` with RST and CK_EN from
 sources on the sequencer's schedule (reset released at edge 12, bits
 counted from edge 44). The sequencer's standard cells outnumber the analog
-devices, so `ennead` costs about five times as much per period as `loop`.
+devices, so `ennead` costs about six times as much per period as `loop`.
+In the CI run at 8ab4bda the wake bench took 2.3 to 2.6 CPU-seconds a
+period on `ennead` and the swing bench 0.39 to 0.44 on `loop` (schematic).
 The wake bench runs the whole macro, sequencer included, through wake-up
 and conversion at every corner, so a fault where the sequencer meets the
 loop still shows.
@@ -224,4 +226,6 @@ which changes nothing that it simulates.
 
 The sndr record stays at 8192 bits (see the spread under Results), and
 every simulation keeps reltol = 1e-4. A sndr run at 1e-3 took half the
-time but read 61.3 dB, with 557 ps of DAC edge spread.
+time but read 61.3 dB, with 557 ps of DAC edge spread (schematic, tt, a
+sndr run made while the first cut was brought up, whose commit was not
+recorded).
