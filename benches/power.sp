@@ -65,7 +65,12 @@ Cdout_stop dout_stop 0 5f
 
 .control
 save i(vdd_low) i(vdd_high) i(vdd_stop)
-tran 1n 7.92u 0 4.8n
+
+* run 41 periods
+* Nothing moves between clock edges, so a maximum step of 20 ns is enough.
+* Against 4.8 ns it moved ipd by at most 0.7% at any corner and saved a
+* quarter of the run. At 48 ns ss_cold read 2.3% high.
+tran 1n 7.92u 0 20n
 
 * average over edges 30 to 40, whole periods
 * At ss_cold the low start still reads about 19% high over edges 20 to 30,
