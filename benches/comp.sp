@@ -164,7 +164,7 @@ save vref_test rdp1 rdn1 rdp2 rdn2
 * run the clocked transient
 * The timestep control already resolves regeneration and the flop edges, so
 * a maximum step of 0.5 ns only thins the quiet stretches. Against 0.05 ns it
-* moved td by at most 3 ps at any corner and cut the run to a fifth.
+* moved td by at most 3.1 ps at any corner and cut the run to a fifth.
 echo "comp: transient over five clock periods"
 tran 0.02n 1000n 0 0.5n
 let vhalf = v(vdd_comp)[0]/2

@@ -130,6 +130,22 @@ CI run outgrew its two hours
    clean-clone CI run at 8ab4bda then took 58.6 minutes and 297
    CPU-minutes.
 
+CPU time over budget on a faster machine
+   The clean-clone CI run at 19b57d4 took 41.5 minutes. Its three sndr runs
+   took 119.8 CPU-minutes against 169 in the run at 8ab4bda, but the comp,
+   power and wake benches took about as long as before, so the whole
+   run used 1.90 times the CPU time of the sndr runs against a budget of
+   1.8. Those three benches held maximum steps far below what their
+   waveforms need, 0.05 ns in the comp bench and 4.8 ns in the power and
+   wake benches, while the timestep control already follows each clock
+   edge and the comparator's regeneration. The comp bench now runs at
+   0.5 ns, the power bench at 20 ns and the wake bench at 48 ns. Against
+   the old steps at every corner, td moved by at most 3.1 ps, ipd by at most
+   0.7% and vcm_settle by at most 2.4 ns (schematic, signoff sim runs of
+   each bench at the three corners outside CI). At 48 ns the power bench read ipd 2.3% high
+   at ss_cold, so it keeps 20 ns. The clean-clone CI run at 8ab127f then
+   took 36.0 minutes and 172 CPU-minutes, 1.67 times its sndr runs.
+
 Active current from a powered-down deck
    With a converting macro in the same deck as the three idle ones, the
    timestep follows the converting macro and every idle macro is evaluated
@@ -142,4 +158,5 @@ Comparator bench time-out too short
    The comp bench's time-out was first set to 8 minutes, twice the 200 to
    230 s that an earlier trial run on another machine had measured. In the
    CI run at 8ab4bda it took 312 to 346 s, so a machine 40% slower would
-   have failed it by time-out. It now has 12 minutes, twice this run.
+   have failed it by time-out. With its maximum step at 0.5 ns it took 41
+   to 63 s in the CI run at 8ab127f, and its time-out is now 4 minutes.

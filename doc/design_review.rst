@@ -33,7 +33,7 @@ are added with it.
      - The comp bench fits τ at 34 ps (tt) and 65 ps (ss_cold), with at
        least 4.27 ns of resolve margin. The sndr bench reads a DAC edge
        spread of 1.6 to 4.0 ps against CLK over the three corners. Met
-       (CI run at 8ab4bda, schematic).
+       (CI run at 8ab127f, schematic).
    * - R2
      - The ideal loop places the first state 6% under the int1_peak limit,
        and loop delay, OTA lag and tone choice eat that margin.
@@ -45,7 +45,7 @@ are added with it.
        (model). The swing bench at every corner with mismatch meets both
        rows at tt and ss_cold. The first state reaches 0.80 V at ff_hot
        with trim code 6, so int1_peak is pending until the nearest-code
-       search (CI run at 8ab4bda, schematic).
+       search (CI run at 8ab127f, schematic).
    * - R3
      - Both integrators invert, so straight feedforward wiring makes k1
        negative and the loop oscillates, while the density bench still
@@ -54,7 +54,7 @@ are added with it.
      - Rf1 is crossed from OUT1N to QP and from OUT1P to QN.
      - The signs bench reads the loop-filter zero at 472 to 721 kHz and
        -107 to -109° at 5 MHz, and the density bench reads 0.695 to 0.699.
-       Met (CI run at 8ab4bda, schematic).
+       Met (CI run at 8ab127f, schematic).
    * - R4
      - A running clock on every sequencer flop draws about 2 µA in power-down
        before any leakage.
@@ -63,7 +63,7 @@ are added with it.
        power-down. The comparator clock and the td line are gated by CK_EN.
      - The power bench runs with CLK running and IREF off. The clock's
        share, from a third macro with CLK stopped, is 0.18 µA at tt and
-       0.27 µA at ff_hot, of 0.77 µA in all. Met (CI run at 8ab4bda,
+       0.28 µA at ff_hot, of 0.77 µA in all. Met (CI run at 8ab127f,
        schematic).
    * - R5
      - A floating second-stage gate in power-down can hold a state that
@@ -72,8 +72,8 @@ are added with it.
      - Switches pull each OTA's first-stage outputs, each CMFB control node
        and every mirror gate to the rail that turns off what they drive.
      - The power bench starts the first-stage outputs at 0 V and at VDD in
-       two macros. They read 0.767 and 0.767 µA at ff_hot, averaged over
-       edges 30 to 40. Met (CI run at 8ab4bda, schematic).
+       two macros. They read 0.772 and 0.772 µA at ff_hot, averaged over
+       edges 30 to 40. Met (CI run at 8ab127f, schematic).
    * - R6
      - One 4096-bit record at one tone spreads by 2.4 dB and hides the
        harmonics above 6.7 kHz, so it cannot judge 74 dB.
@@ -82,7 +82,7 @@ are added with it.
        and HD3 in band.
      - ``make drs`` reads 75.7 to 83.0 dB (median 79.8 dB) over 16
        records of 8192 bits against 80.6 dB over 65536 bits (model). The
-       transistor loop reads 84.9 dB at tt (CI run at 8ab4bda,
+       transistor loop reads 84.9 dB at tt (CI run at 8ab127f,
        schematic).
    * - R7
      - The whole macro costs about 0.9 CPU-seconds a period, and the planned
@@ -101,7 +101,7 @@ are added with it.
        MIM capacitor. Its current is part of the active budget.
      - The wake bench reads 0.99 to 1.43 µs against the project row of
        2.34 µs. The wake and power benches run the whole macro with the
-       divider in place. Met (CI run at 8ab4bda, schematic).
+       divider in place. Met (CI run at 8ab127f, schematic).
    * - C2
      - A CK_EN raised by a falling-edge flop after the release count gives
        its first decision at edge 13, so READY at edge 44 would expose the
@@ -123,11 +123,17 @@ are added with it.
        power bench keeps three powered-down macros over 41 periods. Active
        current comes from the wake bench. The sndr runs start first and set
        the length, and the run must end at most 10 minutes after the last
-       of them, with at most 1.8 times their CPU time.
+       of them, with at most 1.8 times their CPU time. The comp, power and
+       wake benches run at the largest maximum step that leaves their
+       figures where they were.
      - The clean-clone ``.ci/run`` at 8ab4bda took 58.6 minutes on 8 cores
-       and 297 CPU-minutes. The sndr runs took 169 CPU-minutes, so the run
-       used 1.76 times their CPU time, and it ended 26 s after the last of
-       them. Met (README cost table).
+       and 297 CPU-minutes, 1.76 times the CPU time of its sndr runs. On a
+       machine where the sndr runs took 120 CPU-minutes the run at 19b57d4
+       used 1.90 times their CPU time, and the comp, power and wake benches
+       then got larger maximum steps. The clean-clone ``.ci/run`` at 8ab127f
+       took 36.0 minutes and 172 CPU-minutes, 1.67 times the 103 CPU-minutes
+       of its sndr runs, and it ended 16 s after the last of them. Met
+       (README cost table).
    * - R15
      - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
        sound loop reads under 74 dB by chance. The
@@ -140,7 +146,7 @@ are added with it.
      - The sndr record stays at 8192 bits at 3.125 kHz, and the run is
        fitted to its length instead.
      - sndr_tran reads 84.9, 86.9 and 75.5 dB at tt, ss_cold and ff_hot (CI run at
-       8ab4bda, schematic). Met.
+       8ab127f, schematic). Met.
    * - R16
      - Row iactive read the power bench's active macro. With that macro
        taken out of the power bench no bench prints the figure, and the row
@@ -149,7 +155,7 @@ are added with it.
      - The row reads ``wake.iactive_ma``, the macro's own supply current
        over the 32 whole periods after READY, input at 0.4 of full scale.
      - iactive reads 0.401 mA at tt (0.378 at ss_cold and 0.418 at ff_hot
-       are printed too). Met (CI run at 8ab4bda, schematic).
+       are printed too). Met (CI run at 8ab127f, schematic).
    * - R17
      - With density on ``loop``, a slip where the sequencer meets the loop,
        such as RST and CK_EN swapped, leaves the integrators in reset while
@@ -160,7 +166,7 @@ are added with it.
        READY. Project rows hold the ones density of DOUT between 0.6 and
        0.8 and the count of bits where DOUT differs from BIT at 0.
      - dout_density reads 0.719 (23 ones in 32 bits) and dout_errors 0 at
-       every corner. Met (CI run at 8ab4bda, schematic).
+       every corner. Met (CI run at 8ab127f, schematic).
    * - R19
      - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
        of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run
@@ -169,4 +175,5 @@ are added with it.
      - The sndr bench gets 85 minutes. Every other bench gets about twice
        its measured run.
      - The bench table in the sign-off configuration. The sndr runs took
-       55 to 58 minutes in the CI run at 8ab4bda.
+       55 to 58 minutes in the CI run at 8ab4bda and 33 to 36 minutes in the
+       one at 8ab127f.

@@ -83,7 +83,7 @@ and the CI run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-8ab4bda, on the schematic. Rows with mismatch show the range over five
+8ab127f, on the schematic. Rows with mismatch show the range over five
 fixed-seed samples. The density row comes from `loop` driven on the
 sequencer's schedule, and the wake, iactive and ipd rows from the whole
 macro.
@@ -116,7 +116,7 @@ The project adds rows of its own for the cases found in review.
 | signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -107.6 | -106.8 | -108.6 |
 | ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 34.4 | 42.4 | 32.3 |
 | dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.8 | 4.0 | 1.6 |
-| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.81 | 4.67 | 4.27 |
+| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.80 | 4.67 | 4.27 |
 | comp_td: comparator clock to retiming clock (ns) | at most 7.8 | 5.97 | 7.09 | 5.07 |
 | dac_ron: closed DAC switch resistance (Ω) | at most 1000 | 237 | 762 | 158 |
 
@@ -127,7 +127,7 @@ grow. The benches will find the nearest code at each corner next.
 
 The power bench prints the share of the running clock as well. With CLK
 stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
-so the clock accounts for 0.18 and 0.27 µA of the totals above.
+so the clock accounts for 0.18 and 0.28 µA of the totals above.
 
 The spectrum below is the tt record of the same run, drawn by `make plots`
 (scripts/plot_spectrum.py) from the bitstream that the sndr bench wrote.
@@ -185,15 +185,15 @@ The swing, sndr and density benches drive `loop` with RST and CK_EN from
 sources on the sequencer's schedule (reset released at edge 12, bits
 counted from edge 44). The sequencer's standard cells outnumber the analog
 devices, so `ennead` costs about six times as much per period as `loop`.
-In the CI run at 8ab4bda the wake bench took 2.3 to 2.6 CPU-seconds a
-period on `ennead` and the swing bench 0.39 to 0.44 on `loop` (schematic).
+In the CI run at 8ab127f the wake bench took 1.4 to 1.8 CPU-seconds a
+period on `ennead` and the swing bench 0.23 to 0.26 on `loop` (schematic).
 The wake bench runs the whole macro, sequencer included, through wake-up
 and conversion at every corner, so a fault where the sequencer meets the
 loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit 8ab4bda on
+The table below comes from the clean-clone `.ci/run` at commit 8ab127f on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
@@ -201,28 +201,37 @@ each deck's transient, and AC and DC name its sweeps.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 | 3394 | 3467 | 3281 | 169.0 |
-| swing | 15 | 558 | 230 to 241 | 220 to 244 | 215 to 235 | 57.3 |
-| density | 15 | 302 | 126 to 146 | 131 to 142 | 118 to 137 | 33.4 |
-| comp | 3 | 5 and DC | 315 | 346 | 312 | 16.2 |
-| wake | 3 | 84 | 221 | 221 | 192 | 10.6 |
-| power | 3 | 41 | 176 | 188 | 184 | 9.1 |
-| ota1 | 3 | AC and DC | 13 | 13 | 14 | 0.7 |
-| signs | 3 | AC | 0.7 | 0.7 | 0.6 | 0.0 |
-| ota2 | 3 | AC | 0.4 | 0.4 | 0.4 | 0.0 |
+| sndr | 3 | 8241 | 2063 | 2129 | 1973 | 102.8 |
+| swing | 15 | 558 | 132 to 135 | 136 to 144 | 127 to 136 | 33.7 |
+| density | 15 | 302 | 71 to 76 | 74 to 78 | 72 to 74 | 18.6 |
+| wake | 3 | 84 | 116 | 147 | 138 | 6.7 |
+| power | 3 | 41 | 116 | 129 | 136 | 6.3 |
+| comp | 3 | 5 and DC | 41 | 63 | 49 | 2.5 |
+| ota1 | 3 | AC and DC | 10 | 9.3 | 9.8 | 0.5 |
+| signs | 3 | AC | 0.6 | 0.6 | 0.6 | 0.0 |
+| ota2 | 3 | AC | 0.3 | 0.4 | 0.2 | 0.0 |
 
-The whole `.ci/run` took 58.6 minutes and 297 CPU-minutes (user time of
-every process, pytest and synthesis included). The three sndr runs start
-first, 22 s into the run, and take 169 CPU-minutes. The last of them ended
-26 s before the run did, and every other bench was done by minute 32. The
-run therefore used 1.76 times the CPU time of the sndr runs. The planted
-fault reran ota1_pm at three corners in 18 s.
+The whole `.ci/run` took 36.0 minutes and 172 CPU-minutes (user and
+system time of every process, pytest and synthesis included). The three
+sndr runs start first, 16 s into the run, and take 102.8 CPU-minutes. The
+last of them ended 16 s before the run did, and every other bench was done
+by minute 15. The run therefore used 1.67 times the CPU time of the sndr
+runs. The planted fault reran ota1_pm at three corners in 10 s.
 
-Each bench has a time-out of about twice its run in the configuration, so
-a run that slows down fails at once. The sndr runs get 85 minutes instead,
-because twice their run would outlast CI's own limit of 120 minutes. The
-comp bench's time-out was raised from 8 to 12 minutes after this run,
-which changes nothing that it simulates.
+The same benches cost different amounts on different machines. In the
+clean-clone run at 8ab4bda the sndr runs took 169 CPU-minutes and the swing
+runs 1.7 times as long as here. In the run at 19b57d4 the sndr runs took
+119.8 CPU-minutes but the comp, power and wake benches about as long as before,
+so that run used 1.90 times the CPU time of its sndr runs. Those three
+benches now run at larger maximum steps (0.5, 20 and 48 ns), chosen where
+their figures stay within 3.1 ps, 0.7% and 2.4 ns of the old steps at every
+corner.
+
+Each bench has a time-out of about twice its longest run on the slower
+machine of the run at 8ab4bda, so a run that slows down fails at once. For
+the comp, power and wake benches, which have changed since, that is their
+run here times 1.7. The sndr runs get 85 minutes instead, because twice
+their run there would outlast CI's own limit of 120 minutes.
 
 The sndr record stays at 8192 bits (see the spread under Results), and
 every simulation keeps reltol = 1e-4. A sndr run at 1e-3 took half the
