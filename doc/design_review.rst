@@ -132,8 +132,9 @@ are added with it.
        used 1.90 times their CPU time, and the comp, power and wake benches
        then got larger maximum steps. The clean-clone ``.ci/run`` at 8ab127f
        took 36.0 minutes and 172 CPU-minutes, 1.67 times the 103 CPU-minutes
-       of its sndr runs, and it ended 16 s after the last of them. Met
-       (README cost table).
+       of its sndr runs, and it ended 16 s after the last of them. The run
+       at 660f665 used 1.73 times its sndr runs' CPU time in 39.6 minutes.
+       Met (README cost table).
    * - R15
      - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
        sound loop reads under 74 dB by chance. The
