@@ -142,8 +142,8 @@ CPU time over budget on a faster machine
    0.5 ns, the power bench at 20 ns and the wake bench at 48 ns. Against
    the old steps at every corner, td moved by at most 3.1 ps, ipd by at most
    0.7% and vcm_settle by at most 2.4 ns (schematic, signoff sim runs of
-   each bench at the three corners outside CI). At 48 ns the power bench read ipd 2.3% high
-   at ss_cold, so it keeps 20 ns. The clean-clone CI run at 8ab127f then
+   each bench at the three corners outside CI). At 48 ns the power bench
+   read ipd 2.3% high at ss_cold, so it keeps 20 ns. The clean-clone CI run at 8ab127f then
    took 36.0 minutes and 172 CPU-minutes, 1.67 times its sndr runs.
 
 Active current from a powered-down deck

@@ -124,8 +124,8 @@ are added with it.
        current comes from the wake bench. The sndr runs start first and set
        the length, and the run must end at most 10 minutes after the last
        of them, with at most 1.8 times their CPU time. The comp, power and
-       wake benches run at the largest maximum step that leaves their
-       figures where they were.
+       wake benches run at larger maximum steps, each checked against the
+       old step at every corner.
      - The clean-clone ``.ci/run`` at 8ab4bda took 58.6 minutes on 8 cores
        and 297 CPU-minutes, 1.76 times the CPU time of its sndr runs. On a
        machine where the sndr runs took 120 CPU-minutes the run at 19b57d4

@@ -217,8 +217,8 @@ sndr runs start first, 16 s into the run, and take 102.8 CPU-minutes. The
 last of them ended 16 s before the run did, and every other bench was done
 by minute 15. The run therefore used 1.67 times the CPU time of the sndr
 runs. The planted fault reran ota1_pm at three corners in 10 s. A second
-clean-clone run at 660f665, with the same benches and the same figures,
-took 39.6 minutes and 197 CPU-minutes on the same machine, 1.73 times the
+clean-clone run at 660f665, with the same benches and the same figures
+where they were compared, took 39.6 minutes and 197 CPU-minutes on the same machine, 1.73 times the
 114.2 CPU-minutes of its sndr runs, and ended 18 s after the last of them.
 
 The same benches cost different amounts on different machines. In the
