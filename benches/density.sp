@@ -6,6 +6,9 @@ Ones density at 0.4 of full scale
 .include benches/loop_drive.inc
 
 .control
+* set the nearest trim codes
+.include benches/trim_code.inc
+
 save v(bit)
 tran 1n 58.9u 0 4.8n
 

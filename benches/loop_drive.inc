@@ -36,16 +36,12 @@ Vcken cken_src 0 PWL(0 0 {release - period/4 - 0.25n} 0 {release - period/4 + 0.
 Rcken cken_src cken 100
 Venb enb 0 0
 
-* trim code 6 on both integrators
-Vhigh trim_high 0 {vdd}
-Rt10 t1_0 0 1k
-Rt11 t1_1 trim_high 1k
-Rt12 t1_2 trim_high 1k
-Rt13 t1_3 0 1k
-Rt20 t2_0 0 1k
-Rt21 t2_1 trim_high 1k
-Rt22 t2_2 trim_high 1k
-Rt23 t2_3 0 1k
+* trim pins and RC replicas
+* The codes below serve only the replicas' reading. benches/trim_code.inc
+* replaces both with the nearest codes before the measured run.
+.param t1_code = 0
+.param t2_code = 0
+.include benches/trim.inc
 
 * device under test
 xdut vip vin vrefp vrefn iref clk cken rst enb

@@ -6,6 +6,9 @@ Transistor SNDR at -3 dBFS
 .include benches/loop_drive.inc
 
 .control
+* set the nearest trim codes
+.include benches/trim_code.inc
+
 save v(bit) v(clk) v(xdut.dp) v(xdut.dn)
 tran 1n 1.6095m 0 4.8n
 

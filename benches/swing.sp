@@ -6,6 +6,9 @@ Integrator swing at -3 dBFS
 .include benches/loop_drive.inc
 
 .control
+* set the nearest trim codes
+.include benches/trim_code.inc
+
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 tran 1n 109u 0 4.8n
 

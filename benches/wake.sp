@@ -7,6 +7,9 @@ Wake-up and conversion of the whole macro
 .include benches/ennead_drive.inc
 
 .control
+* set the nearest trim codes
+.include benches/trim_code.inc
+
 save v(vdd) v(en) v(clk) v(ready) v(dout) v(xdut.bit) v(xdut.en_b) v(xdut.xloop.vcm) i(vdd)
 
 * run 32 bits past READY

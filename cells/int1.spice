@@ -52,6 +52,21 @@ Cwire_outn OUTN VSS 30f
 
 .ends int1_rc
 
+* RC replica
+* Four input-resistor units in series load one copy of the fixed capacitor,
+* so the replica's time constant is 4 Rin times 0.78 C1nom and tracks the
+* bank's RC over process, supply and temperature. The RC calibration reads it
+* and sets the trim code.
+.subckt int1_replica IN OUT VSS
+.param rin_length = 99.53   $ Rin = 100.00 kOhm, from model/drs.py
+.param cnom = 4.0556        $ C1 nominal in pF, from model/drs.py
+XR1 IN mid1 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR2 mid1 mid2 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR3 mid2 mid3 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR4 mid3 OUT VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(390*cnom)} l={sqrt(390*cnom)} $ 0.78 C1nom, as the fixed part
+.ends int1_replica
+
 * Keep the amplifier outside int1_rc so that a testbench can open the loop
 * at the amplifier inputs; int1 below closes it.
 .subckt int1 VIP VIN DP DN OUTP OUTN T0 T1 T2 T3 RST IBIAS VCM EN_B VDD VSS

@@ -47,6 +47,21 @@ Cwire_outn OUTN VSS 30f
 
 .ends int2_rc
 
+* RC replica
+* Four input-resistor units in series load one copy of the fixed capacitor,
+* so the replica's time constant is 4 Ri2 times 0.78 C2nom and tracks the
+* bank's RC over process, supply and temperature. The RC calibration reads it
+* and sets the trim code.
+.subckt int2_replica IN OUT VSS
+.param rin_length = 401.04  $ Ri2 = 400.00 kOhm, from model/drs.py
+.param cnom = 2.3767        $ C2 nominal in pF, from model/drs.py
+XR1 IN mid1 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR2 mid1 mid2 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR3 mid2 mid3 VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XR4 mid3 OUT VSS sky130_fd_pr__res_high_po w=0.35 l={rin_length}
+XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(390*cnom)} l={sqrt(390*cnom)} $ 0.78 C2nom, as the fixed part
+.ends int2_replica
+
 * Keep the amplifier outside int2_rc so that a testbench can open the loop
 * at the amplifier inputs; int2 below closes it.
 .subckt int2 INP INN OUTP OUTN T0 T1 T2 T3 RST IBIAS VCM EN_B VDD VSS

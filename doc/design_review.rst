@@ -1,18 +1,21 @@
 Design review
 =============
 
-The plan of Ennead-Loop was reviewed against the specification before any
-circuit was drawn. Each finding below was worked through by hand with a
-concrete failing case, and the plan carries its fix. The last column names
-the test or run that covers the finding and gives its result so far. A
-result says which run produced it and whether it comes from the model or
-the schematic. Nothing in this table comes from an extracted layout yet.
+The plan of Ennead-Loop was reviewed against the specification and the
+locked rows before any circuit was drawn, and again after the first cut.
+The failing cases come from hand calculation, from runs of the scaling
+script's ideal and built loops (R1, R6, R8, R15) and from short transistor
+runs of the first cut (R10 to R12, R15, R17), and the plan carries each
+fix. The last column names the test or run that covers the finding and
+gives its result so far. A result says which run produced it and whether it
+comes from the model or the schematic. Nothing in this table comes from an
+extracted layout yet.
 
 Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R14 to
-R17 and R19 come from a later reading of the verification plan against CI's limit
-of 120 minutes, after a run that passed it had landed nothing. Rows R8 to
-R13 and R18, R20 and R21 belong to the corner, layout and model work and
-are added with it.
+R17 and R19 come from a later reading of the verification plan against CI's
+limit of 120 minutes, after a run that passed it had landed nothing. Rows
+R8 to R13 and R18, R20 and R21 belong to the corner, layout and model work
+and are added with it.
 
 .. list-table::
    :header-rows: 1

@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def parameter(cell, name):
     text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    match = re.search(rf"^\.param {name} = ([0-9.]+)", text, re.MULTILINE)
-    assert match, f"{name} missing from {cell}"
-    return float(match.group(1))
+    found = {float(value) for value in re.findall(rf"^\.param {name} = ([0-9.]+)", text, re.MULTILINE)}
+    assert found, f"{name} missing from {cell}"
+    assert len(found) == 1, f"{name} differs between the integrator and its replica in {cell}"
+    return found.pop()
 
 
 def lengths(cell, device):
@@ -45,3 +46,11 @@ def test_feedforward(design):
     for device, ohms in (("XRF1", design.rf1), ("XRF2", design.rf2)):
         (length,) = lengths("ffsum", device)
         assert length == pytest.approx(drs.poly_length(ohms), abs=0.01)
+
+
+def test_replica_time_constants(design):
+    text = (ROOT / "benches" / "trim.inc").read_text()
+    for name, ohms, farads in (("rep1", design.rin, design.c1), ("rep2", design.ri2, design.c2)):
+        match = re.search(rf"^\.csparam {name}_tau_nominal = ([0-9.e+-]+)", text, re.MULTILINE)
+        assert match, f"{name}_tau_nominal missing from the trim drive"
+        assert float(match.group(1)) == pytest.approx(4 * ohms * 0.78 * farads, rel=1e-5)
