@@ -99,6 +99,23 @@ Loop delay assumed short
    2.38 pF and 324.5 kΩ. The second state at ff_hot fell from 0.83 V to
    0.64 V in the swing bench.
 
+Trim
+----
+
+First state too large at ff_hot
+   Every loop bench held both integrators at trim code 6, whatever the
+   corner. At ff_hot the RC products sit near 0.8 of nominal at that code,
+   so both integrator gains grew and the first state reached 0.72 to 0.80 V
+   against the 0.68 V row (CI run at 8ab127f). Each converting bench now
+   reads an RC replica of each integrator with one AC point in its own
+   deck, sets the nearest codes with alterparam and reset, and then runs.
+   The swing bench picked codes 6 and 5 at tt, 12 and 12 at ff_hot and 1
+   and 1 at ss_cold, with at most 2.25% of RC error left, and read a first
+   state of 0.549, 0.559 and 0.537 V (nominal sample, ``signoff sim
+   signoff/ennead.toml swing --samples 0`` at each corner, commit 5963469,
+   schematic). The replica reading costs about 1.4 CPU-seconds a run,
+   netlist parsing included.
+
 Simulation
 ----------
 

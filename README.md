@@ -50,8 +50,8 @@ plus the sequencer, synthesised to sky130_fd_sc_hd cells.
 | IREF | input | Reference current, 10 µA into the pin, off in power-down |
 | CLK | input | 5.12 MHz clock |
 | EN | input | Enable, asynchronous, high to convert |
-| T1_0 to T1_3 | input | First-integrator capacitor trim, code 6 is nominal |
-| T2_0 to T2_3 | input | Second-integrator capacitor trim, code 6 is nominal |
+| T1_0 to T1_3 | input | First-integrator capacitor trim, T1_0 the LSB, code 6 near nominal RC at tt |
+| T2_0 to T2_3 | input | Second-integrator capacitor trim, T2_0 the LSB, code 6 near nominal RC at tt |
 | DOUT | output | Bitstream, valid while READY is high |
 | READY | output | High from the 44th clock edge after the synchronised enable |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
@@ -71,7 +71,16 @@ it.
 Each trim bank is C = Cnom(0.78 + 0.036·code), so it spans 0.78 to 1.32
 of Cnom. A hand calculation from the kit's corner spreads of res_high_po
 and the MIM capacitor puts the RC product between 0.78 and 1.24 of nominal,
-and the nearest code then leaves at most ±2.2% of error.
+and the nearest code then leaves at most ±2.2% of error. Set each code from
+your RC calibration. It reads an RC replica of each integrator, four of
+its input resistors in series loading a copy of its fixed capacitor
+(`int1_replica` and `int2_replica` in `cells/`), and picks the nearest
+code. Every converting testbench does the same in its own deck. It reads
+both replicas with one AC point at its corner and mismatch sample, sets
+T1 and T2 through a 1 kΩ source impedance, and prints t1_code, t2_code and
+the RC error left at each code (rc1_error_pct, rc2_error_pct) before it
+runs. A bench whose replica reading lies outside 0.6 to 1.6 of nominal
+stops without figures.
 
 ## Results
 
