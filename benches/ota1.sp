@@ -60,11 +60,14 @@ xota inp inn outp outn vcm ib1 enb vdd 0 cmsense cmgate ota1_core
 Vbc cmgate cmsense DC 0 AC 0
 Ibc 0 cmgate DC 0 AC 0
 
-* next stage, int2 input resistors and the Rf1 pair of the sum, plus wiring
+* next stage, int2 input resistors and the Rf1 pair of the sum with the
+* sidewall that ffsum adds at this end, plus wiring
 XRi2p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
 XRi2n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=401.04
-XRf1p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=325.16
-XRf1n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=325.16
+XRf1p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=211.02
+XRf1n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=211.02
+Cside_rf1p outp 0 {55.27e-18*sw_fox_poly_cap*(211.02 + 2*2.08 + 0.35)}
+Cside_rf1n outn 0 {55.27e-18*sw_fox_poly_cap*(211.02 + 2*2.08 + 0.35)}
 Cwire_outp outp 0 25f
 Cwire_outn outn 0 25f
 

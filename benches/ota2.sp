@@ -56,9 +56,12 @@ xota inp inn outp outn vcm ib2 enb vdd 0 cmsense cmgate ota2_core
 Vbc cmgate cmsense DC 0 AC 0
 Ibc 0 cmgate DC 0 AC 0
 
-* Rf2 pair of the sum, plus wiring
-XRf2p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=99.53
-XRf2n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=99.53
+* Rf2 pair of the sum with the sidewall that ffsum adds at this end, plus
+* wiring
+XRf2p outp vload 0 sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRf2n outn vload 0 sky130_fd_pr__res_high_po w=0.35 l=64.36
+Cside_rf2p outp 0 {55.27e-18*sw_fox_poly_cap*(64.36 + 2*2.08 + 0.35)}
+Cside_rf2n outn 0 {55.27e-18*sw_fox_poly_cap*(64.36 + 2*2.08 + 0.35)}
 Cwire_outp outp 0 15f
 Cwire_outn outn 0 15f
 
