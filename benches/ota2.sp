@@ -17,8 +17,12 @@ Iref vdd iref 10u
 Riref vdd iref 10meg
 
 * bias cell, IB1 into an OTA1-like diode
-xbias iref enb ib1 ib2 vcm vdd 0 bias
+xbias iref enb ib1 ib2 vcm_bias vdd 0 bias
 XMib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Step the common-mode reference by 10 mV at 50 ns in the transient. The source
+* is 0 V in the operating point and the AC runs.
+Vcmstep vcm vcm_bias DC 0 PWL(0 0 50n 0 50.1n 10m)
 
 * common-mode level of the loads and the first integrator
 Vload vload 0 {vdd/2}
@@ -117,7 +121,7 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 
 * Take the common-mode phase modulo 360 degrees. At ss_cold the opened loop
-* can carry a right-half-plane pole from the tail conductance, and its phase
+* carries a right-half-plane pole from the tail conductance, and its phase
 * then climbs from 0 instead of falling.
 * common-mode loop gain
 setplot ac3
@@ -135,5 +139,40 @@ while cm_phase > 0
 end
 let cm_pm_deg = 180 + cm_phase
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* Judge the closed common-mode loop by a step of its reference, because the
+* margin above is no stability test across the right-half-plane pole at
+* ss_cold. The summing nodes take the step through C2 and return through Ri2
+* in about 1 us, and the output common mode follows a few % of that slow
+* tail, so the run lasts 5 us and the final value comes from its last 0.5 us.
+* step the common-mode reference
+echo "ota2: closed common-mode loop, 10 mV reference step at 50 ns"
+tran 0.1n 5.05u 0 2n
+let cm = (v(outp) + v(outn))/2
+meas tran raw_cm_start avg cm from=10n to=50n
+meas tran raw_cm_final avg cm from=4.55u to=5.05u
+meas tran raw_cm_max max cm from=50n to=5.05u
+let cm_step_mv = (raw_cm_final - raw_cm_start)*1e3
+echo "cm_step_mv = $&cm_step_mv"
+
+* print the overshoot only when the output followed the step
+if cm_step_mv > 5
+  let cm_overshoot_pct = 100*(raw_cm_max - raw_cm_final)/(raw_cm_final - raw_cm_start)
+  echo "cm_overshoot_pct = $&cm_overshoot_pct"
+else
+  echo "ota2: output common mode moved $&cm_step_mv mV for a 10 mV step, no overshoot printed"
+end
+
+* find the last exit from the 1% band
+let cm_band = abs(raw_cm_final - raw_cm_start)/100
+let cm_error = abs(cm - raw_cm_final)
+let cm_error_end = cm_error[length(cm_error) - 1]
+meas tran raw_cm_settled when cm_error=$&cm_band fall=last
+if cm_error_end < cm_band
+  let cm_settle_ns = (raw_cm_settled - 50n)*1e9
+  echo "cm_settle_ns = $&cm_settle_ns"
+else
+  echo "ota2: output common mode still outside 1% at the end of the run"
+end
 .endc
 .end
