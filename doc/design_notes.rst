@@ -49,8 +49,62 @@ Right-half-plane pole in the common-mode loop
    common mode through C1 and the tail gave the opened common-mode loop of
    OTA1 a right-half-plane pole. A wider input pair in weak inversion gives
    the tail more headroom and removes it. OTA2 still shows the pole at
-   ss_cold. Its closed loop is stable, and the ota2 testbench reads the
-   margin to -180° with the phase wrapped.
+   ss_cold, and its loop is judged by a closed-loop step instead (next
+   note).
+
+OTA2's common-mode loop judged by a step
+   At ss_cold the opened common-mode loop of OTA2 has a right-half-plane
+   pole. Its phase climbs from 0° at 1 Hz to 79° at 10 kHz and 184° at
+   100 kHz, where at tt it falls to -31° and -127°. The 83° that the ota2
+   testbench reads at crossover therefore comes from a wrapped phase, and a
+   margin read across an open-loop right-half-plane pole is no stability
+   test. OTA2 keeps its circuit, and the testbench now also closes the
+   common-mode loop, steps the reference VCM by 10 mV at 50 ns and prints
+   the figures below. Row ota2_cm_overshoot holds the overshoot under 23%,
+   the overshoot of a second-order loop with 45° of margin (damping 0.42).
+   Settling is printed only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - cm_overshoot_pct, overshoot of the output common mode (%)
+        - 12.4
+        - 14.3
+        - 10.7
+      * - cm_settle_ns, settled within 1% of the step (ns)
+        - 495
+        - 966
+        - 372
+      * - cm_step_mv, output common-mode step (mV)
+        - 9.81
+        - 9.54
+        - 9.84
+
+   The slow last percent has a plain cause. Ri2 holds OTA2's summing nodes
+   only at DC, so their common mode takes the output step through C2,
+   jumps by about 9.5 mV and returns through Ri2. It decays with about
+   1.0 µs at tt and 1.2 µs at ss_cold, the Ri2·C2 product at each corner.
+   The output common mode follows about 1.5% (tt) to 2% (ss_cold) of that
+   through the input pair, so it creeps over the last 1% to 2% for a
+   microsecond, and at ss_cold that tail sets the settling time. The same
+   path through C2 and the tail gives the opened loop its right-half-plane
+   pole. The testbench runs 5 µs and takes the final value from the last
+   0.5 µs. The overshoot includes a little of the tail and so reads
+   slightly high. The transient adds about 0.7 s of CPU time to each run
+   (1.9 s against 1.2 s at ss_cold).
+
+   The output common mode sits 30 mV above VCM at tt (38 mV at ff_hot)
+   before the step and follows 95% (ss_cold) to 98% of it. The step does
+   not judge that static accuracy.
+
+   Figures come from ``signoff sim signoff/ennead.toml ota2 --corner
+   tt,ss_cold,ff_hot`` at commit e908e44, on the schematic. The loop phase
+   and the summing-node tail come from the same testbench with extra
+   measurements on the same circuit, run before that commit.
 
 Gain short of 70 dB
    With 400 kΩ sensing resistors and short mirrors OTA1 gave 65.8 dB. Sensing
@@ -98,6 +152,86 @@ Loop delay assumed short
    -2.0 to -1.5 dBFS, P2 rose from 10.4 to 13.5, and C2 and Rf1 grew to
    2.38 pF and 324.5 kΩ. The second state at ff_hot fell from 0.83 V to
    0.64 V in the swing bench.
+
+Sum-node pole under the resistors' sidewall
+   The scaling carries a 2 ns pole at the sum node QP/QN, which sees Rf1
+   and Rf2 in parallel, a wire estimate and the comparator's input. The
+   sumpole testbench drives ffsum from ideal sources, loads it with the
+   comparator in precharge and prints the pole as tau_ns. On the kit's
+   models alone it read 1.29 ns at tt, 1.52 ns at ss_cold and 1.07 ns at
+   ff_hot. The kit's res_high_po model carries only the area part of the
+   poly's capacitance (106 aF/µm², the same in Magic's rules), and Magic
+   extracts nothing from resistor bodies. Neither the schematic nor an
+   extraction would hold the sidewall, which at w = 0.35 µm is about three
+   times the area part.
+
+   ffsum now adds the sidewall at both ends of each resistor, half of the
+   edge at each end, with the kit's 2.08 µm heads as in its own poly
+   parasitic model. It takes Magic's typical 55.27 aF/µm, scaled by the
+   kit's poly capacitance corner parameter (1.19 at high, 0.81 at low). The
+   kit's other figures lie close to it. Magic's corner rules give 48.83 and
+   64.82 aF/µm, and the kit's SPICE sidewall parameter reads 50.4 aF/µm at
+   typical and 46.7 aF/µm at low. With the sidewall at the first cut's
+   resistors the pole read 3.12 ns at tt, 3.85 ns at ss_cold and 2.42 ns
+   at ff_hot.
+
+   Rf1 and Rf2 are now 0.65 of their first-cut values at the same ratio,
+   210.92 and 65.00 kΩ, set by RF2_OHM in the scaling script. The loop's
+   weights, a1, a2, C1 and C2 stay as they were (``make drs``). The pole
+   reads 1.49 ns at tt, 1.81 ns at ss_cold and 1.18 ns at ff_hot, so the
+   scaling keeps 2 ns, and row sum_pole holds the pole under it. At the
+   crossing of fast devices at 1.98 V and 85 °C with res and cap high it
+   reads 2.04 ns, and with slow devices at 1.62 V and 85 °C and high RC
+   1.93 ns (the same testbench in a configuration of those corners, outside
+   CI). The scaling script finds the same worst peaks with 2.1 ns as with
+   2 ns (P1 2.2149, P2 13.4762, ``python3 -m model.drs --sum-ns 2.1``).
+
+   The heavier load costs some DC gain and no margin. The OTA benches load
+   each output with the new resistor and its sidewall.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - OTA1 DC gain (dB)
+        - 71.02 to 70.27
+        - 71.59 to 70.94
+        - 69.41 to 68.56
+      * - OTA1 phase margin (deg)
+        - 79.1 to 79.0
+        - 92.5 to 92.3
+        - 67.2 to 67.2
+      * - OTA1 unity-gain frequency (MHz)
+        - 34.4 to 34.3
+        - 42.4 to 42.1
+        - 32.3 to 32.2
+      * - OTA2 DC gain (dB)
+        - 64.88 to 62.73
+        - 65.84 to 63.89
+        - 62.38 to 60.08
+      * - OTA2 phase margin (deg)
+        - 72.6 to 73.1
+        - 83.0 to 83.3
+        - 64.3 to 65.1
+      * - Loop-filter zero (kHz)
+        - 573 to 573
+        - 472 to 472
+        - 721 to 721
+
+   The common-mode margins and vmax moved by less than 0.8° and 10 mV, and
+   the loop-filter phase at 5 MHz by less than 0.5°.
+
+   The new figures come from ``signoff sim signoff/ennead.toml BENCH
+   --corner tt,ss_cold,ff_hot`` with the sumpole, ota1, ota2 and signs
+   benches at commit e908e44, on the schematic, with the default samples
+   and with ``--samples 0`` alike. The old figures come from the ota1, ota2
+   and signs benches at commit 87aa000 with ``--samples 0``. The kit-only
+   and first-cut sidewall poles come from the sumpole testbench on ffsum
+   as at 87aa000 and with the sidewall added at its old lengths, run before
+   commit 35da326.
 
 Simulation
 ----------

@@ -8,9 +8,10 @@ the test or run that covers the finding and gives its result so far. A
 result says which run produced it and whether it comes from the model or
 the schematic. Nothing in this table comes from an extracted layout yet.
 
-Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R14 to
-R17 and R19 come from a later reading of the verification plan against CI's limit
-of 120 minutes, after a run that passed it had landed nothing. Rows R8 to
+Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R10 and
+R12 come from the review of the first cut. Rows R14 to R17 and R19 come
+from a later reading of the verification plan against CI's limit of 120
+minutes, after a run that passed it had landed nothing. Rows R8, R9, R11,
 R13 and R18, R20 and R21 belong to the corner, layout and model work and
 are added with it.
 
@@ -112,6 +113,33 @@ are added with it.
      - The sequencer's RTL follows this schedule. The logic bench that
        counts 32 decisions before the first bit sampled with READY high is
        not built yet and is on the pending list.
+   * - R10
+     - The sum node sees Rf1 and Rf2 in parallel with their own
+       capacitance, which the kit's resistor model leaves without its
+       sidewall. Counted in full, the pole is 3.1 ns at tt and 3.9 ns at
+       ss_cold against the 2 ns that the scaling assumes, and the first
+       state grows.
+     - Degrades the int1_peak margin
+     - ffsum carries the resistors' sidewall capacitance. Rf1 and Rf2 are
+       0.65 of their first-cut values at the same ratio, so the weights, C1
+       and C2 stay and the scaling keeps 2 ns.
+     - The sumpole bench reads 1.49, 1.81 and 1.18 ns at tt, ss_cold and
+       ff_hot, and row sum_pole holds the pole under 2 ns. ``make drs``
+       gives the cells' values. Met (``signoff sim`` at e908e44, schematic).
+       At the fast, high-RC crossing it reads 2.04 ns outside CI, where the
+       scaling script finds the same peaks with 2.1 ns as with 2 ns
+       (model). int1_peak itself waits for the trim search.
+   * - R12
+     - The opened common-mode loop of OTA2 has a right-half-plane pole at
+       ss_cold, and the ota2 bench reads its margin from a wrapped phase,
+       which is no stability test.
+     - The check reads a wrong figure
+     - The ota2 bench also closes the common-mode loop and steps its
+       reference by 10 mV. Row ota2_cm_overshoot holds the overshoot under
+       23%, that of a second-order loop with 45° of margin.
+     - The overshoot reads 12.4, 14.3 and 10.7% at tt, ss_cold and ff_hot,
+       and the output settles within 1% in 495, 966 and 372 ns (printed).
+       Met (``signoff sim`` at e908e44, schematic).
    * - R14
      - The first cut's CI run took 73 minutes and 403 CPU-minutes on 8
        cores. The density bench ran the whole macro in 15 runs, and the
