@@ -178,13 +178,13 @@ Sum-node pole under the resistors' sidewall
    Rf1 and Rf2 are now 0.65 of their first-cut values at the same ratio,
    210.92 and 65.00 kΩ, set by RF2_OHM in the scaling script. The loop's
    weights, a1, a2, C1 and C2 stay as they were (``make drs``). The pole
-   reads 1.49 ns at tt, 1.81 ns at ss_cold and 1.18 ns at ff_hot, so the
-   scaling keeps 2 ns, and row sum_pole holds the pole under it. At the
+   reads 1.49 ns at tt, 1.81 ns at ss_cold and 1.18 ns at ff_hot. At the
    crossing of fast devices at 1.98 V and 85 °C with res and cap high it
    reads 2.04 ns, and with slow devices at 1.62 V and 85 °C and high RC
    1.93 ns (the same testbench in a configuration of those corners, outside
-   CI). The scaling script finds the same worst peaks with 2.1 ns as with
-   2 ns (P1 2.2149, P2 13.4762, ``python3 -m model.drs --sum-ns 2.1``).
+   CI). The scaling now carries that worst pole rounded up, 2.1 ns, and
+   finds the same worst peaks and component values as with 2 ns (P1 2.2149,
+   P2 13.4762, ``make drs``). Row sum_pole holds the pole under 2.1 ns.
 
    The heavier load costs some DC gain and no margin. The OTA benches load
    each output with the new resistor and its sidewall.

@@ -125,13 +125,12 @@ are added with it.
      - Degrades the int1_peak margin
      - ffsum carries the resistors' sidewall capacitance. Rf1 and Rf2 are
        0.65 of their first-cut values at the same ratio, so the weights, C1
-       and C2 stay and the scaling keeps 2 ns.
+       and C2 stay. The scaling carries the worst pole over the corners and
+       crossings, 2.04 ns at the fast, high-RC crossing, as 2.1 ns, and
+       finds the same peaks and values as with 2 ns (model, ``make drs``).
      - The sumpole bench reads 1.49, 1.81 and 1.18 ns at tt, ss_cold and
-       ff_hot, and row sum_pole holds the pole under 2 ns. ``make drs``
-       gives the cells' values. Met (``signoff sim`` at e908e44, schematic).
-       At the fast, high-RC crossing it reads 2.04 ns outside CI, where the
-       scaling script finds the same peaks with 2.1 ns as with 2 ns
-       (model). int1_peak itself waits for the trim search.
+       ff_hot (``signoff sim`` at e908e44, schematic), and row sum_pole
+       holds the pole under 2.1 ns in CI.
    * - R12
      - The opened common-mode loop of OTA2 has a right-half-plane pole at
        ss_cold, and the ota2 bench reads its margin from a wrapped phase,

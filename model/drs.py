@@ -37,9 +37,9 @@ MIM_F_PER_UM2 = 2e-15
 DEFAULT_DELAY_NS = 8.4
 DEFAULT_OTA1_MHZ = 25.0
 DEFAULT_OTA2_MHZ = 15.0
-# Keep the sum node's pole at 2 ns. The design holds every corner under it,
-# at most 1.81 ns at ss_cold in the sumpole bench.
-DEFAULT_SUM_NS = 2.0
+# Carry the worst sum-node pole of the sumpole bench, 2.04 ns at fast devices
+# with high poly and MIM, rounded up. The locked corners read at most 1.81 ns.
+DEFAULT_SUM_NS = 2.1
 
 TONES_HZ = (1000.0, 3125.0, 6250.0, 10000.0, 15625.0)
 PHASES = (0.0, 0.5 * np.pi, np.pi, 1.5 * np.pi)
