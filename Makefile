@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ennead.toml
 CORNER ?= tt
+REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs test pytest signoff plots costs clean
+.PHONY: all main drs replay test pytest cases signoff plots costs clean
 
 all: seq main
 
@@ -19,11 +20,23 @@ drs:
 	mkdir -p build
 	$(PYTHON) -m model.drs | tee build/drs.txt
 
+# Replay a transistor swing run through the model's first integrator, outside CI
+replay:
+	mkdir -p $(REPLAY_OUT)
+	signoff sim model/replay.toml replay ota1 --corner $(CORNER) --samples 0 -j 2 --out $(REPLAY_OUT)/$(CORNER)
+	$(PYTHON) -m model.replay --run $(REPLAY_OUT)/$(CORNER)/spec/replay/$(CORNER) \
+	  --ota1-run $(REPLAY_OUT)/$(CORNER)/spec/ota1/$(CORNER) > $(REPLAY_OUT)/$(CORNER).txt; \
+	  status=$$?; cat $(REPLAY_OUT)/$(CORNER).txt; exit $$status
+
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Write the input files in tests/cases that the tests read
+cases:
+	$(PYTHON) -m tests.casegen
 
 signoff:
 	@status=0; for config in signoff/*.toml; do \

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from casegen import BAD_WRDATA, CASES
 from meas.bitstream import BitstreamError, crossings, read_wrdata, sample_bits, write_wrdata
 
 RAIL = 1.8
@@ -36,38 +37,20 @@ def test_round_trip_of_three_vectors(tmp_path):
         assert np.allclose(read, written, rtol=1e-12, atol=1e-300)
 
 
-def test_reads_ngspice_layout(tmp_path):
+def test_reads_ngspice_layout():
     print("reading lines in ngspice's own layout")
-    path = tmp_path / "ngspice.txt"
-    path.write_text(
-        " 0.00000000e+00  0.00000000e+00  0.00000000e+00  1.80000000e+00 \n"
-        " 3.00000000e-12  1.20000000e-03  3.00000000e-12  1.79000000e+00 \n"
-    )
-    time, (first, second) = read_wrdata(path, 2)
+    time, (first, second) = read_wrdata(CASES / "wrdata_ngspice_layout.txt", 2)
     assert list(time) == [0.0, 3e-12]
     assert list(first) == [0.0, 1.2e-3]
     assert list(second) == [1.8, 1.79]
 
 
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        ("", "empty"),
-        ("\n\n", "empty"),
-        ("0 0\n1e-9 abc\n", "not a number"),
-        ("0 0\n1e-9 1.8 2e-9\n", "columns"),
-        ("0 0\n1e-9 1.8\n2e-9 1.\n3e-9", "columns"),
-        ("0 0\n2e-9 1.8\n1e-9 1.8\n", "backwards"),
-        ("0 0\n1e-9 nan\n", "not finite"),
-    ],
-    ids=["empty", "blank", "word", "extra_column", "cut_line", "backwards", "nan"],
-)
-def test_bad_files_raise(tmp_path, text, message):
+@pytest.mark.parametrize("name", list(BAD_WRDATA))
+def test_bad_files_raise(name):
+    message = BAD_WRDATA[name][1]
     print(f"reading a bad file ({message})")
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
     with pytest.raises(BitstreamError, match=message):
-        read_wrdata(path, 1)
+        read_wrdata(CASES / f"wrdata_{name}.txt", 1)
 
 
 def test_missing_file_raises(tmp_path):
@@ -75,11 +58,10 @@ def test_missing_file_raises(tmp_path):
         read_wrdata(tmp_path / "absent.txt", 1)
 
 
-def test_differing_time_columns_raise(tmp_path):
-    path = tmp_path / "skew.txt"
-    path.write_text("0 0 0 0\n1e-9 1 2e-9 1\n")
+def test_differing_time_columns_raise():
+    print("reading a file whose time columns differ")
     with pytest.raises(BitstreamError, match="differs"):
-        read_wrdata(path, 2)
+        read_wrdata(CASES / "wrdata_skewed_time.txt", 2)
 
 
 def test_bits_are_recovered_mid_bit():

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from casegen import (
+    CASES, GARBLED_BITS, SNDR_BLANKED, SNDR_COUNT, SNDR_TONE, modulator_bits, sndr_first,
+)
 from meas import sndr
-from meas.bitstream import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK = 5.12e6
 PERIOD = 1 / CLOCK
-RAIL = 1.8
 LONG = 65536
 WIDE_BAND = 200e3
 LONG_BIN = 41
@@ -27,32 +28,6 @@ def sine_with_noise(count, tone_bin, band, snr_db, seed, noise_scale=1.0):
     band_power = 0.5 / 10 ** (snr_db / 10)
     sigma = np.sqrt(noise_scale * band_power * CLOCK / (2 * band))
     return sine + np.random.default_rng(seed).normal(0.0, sigma, count)
-
-
-def modulator_bits(count, tone_hz, amplitude=0.5):
-    """Bits of an ideal second-order delta-sigma loop."""
-    x = amplitude * np.sin(2 * np.pi * tone_hz * np.arange(count) / CLOCK)
-    bits = np.empty(count)
-    last = before = 0.0
-    for n in range(count):
-        wanted = x[n] - 2 * last + before
-        bits[n] = 1.0 if wanted >= 0 else -1.0
-        last, before = bits[n] - wanted, last
-    return bits
-
-
-def logic_file(path, bits, start, delay=5e-9, edge=0.5e-9):
-    """Write v(bit) with bit k launched at start + k * PERIOD + delay."""
-    levels = (np.asarray(bits) > 0) * RAIL
-    time = [0.0]
-    value = [levels[0]]
-    for k in range(1, len(levels)):
-        change = start + k * PERIOD + delay
-        time += [change, change + edge]
-        value += [levels[k - 1], levels[k]]
-    time.append(start + (len(levels) + 1) * PERIOD)
-    value.append(levels[-1])
-    write_wrdata(path, np.array(time), np.array(value))
 
 
 def test_sine_with_noise_reads_its_set_value():
@@ -115,17 +90,16 @@ def test_tone_too_near_dc_raises():
         sndr.sndr_db(np.ones(8192), CLOCK, 2 * CLOCK / 8192, 20e3)
 
 
-def test_cli_matches_direct_value(tmp_path, monkeypatch, capsys):
+def test_cli_matches_direct_value(monkeypatch, capsys):
     print("running the script on a modulator bitstream in SIGNOFF_DIR")
-    bits = modulator_bits(8192 + 44, 3125.0)
-    logic_file(tmp_path / "bits.txt", bits, 100e-9)
-    direct = sndr.sndr_db(bits[44:], CLOCK, 3125.0, 20e3)
+    bits = modulator_bits(SNDR_BLANKED + SNDR_COUNT, SNDR_TONE)
+    direct = sndr.sndr_db(bits[SNDR_BLANKED:], CLOCK, SNDR_TONE, 20e3)
     print(f"direct {direct:.2f} dB")
     assert direct > 70
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    first = 100e-9 + 44 * PERIOD + PERIOD / 2
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     status = sndr.main(
-        ["--file", "bits.txt", "--first", str(first), "--period", str(PERIOD), "--count", "8192", "--tone", "3125"]
+        ["--file", "bits_modulator.txt", "--first", str(sndr_first()), "--period", str(PERIOD),
+         "--count", str(SNDR_COUNT), "--tone", str(SNDR_TONE)]
     )
     output = capsys.readouterr().out
     assert status == 0
@@ -133,13 +107,12 @@ def test_cli_matches_direct_value(tmp_path, monkeypatch, capsys):
     assert [line for line in output.splitlines() if "=" in line] == [f"sndr_db = {direct:.2f}"]
 
 
-def test_cli_fails_on_truncated_record(tmp_path, monkeypatch, capsys):
-    print("running the script on a record 10 bits short")
-    bits = modulator_bits(8192 - 10, 3125.0)
-    logic_file(tmp_path / "bits.txt", bits, 100e-9)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_cli_fails_on_truncated_record(monkeypatch, capsys):
+    print("running the script on a window that ends 10 bits past the record")
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     status = sndr.main(
-        ["--file", "bits.txt", "--first", str(100e-9 + PERIOD / 2), "--period", str(PERIOD), "--count", "8192", "--tone", "3125"]
+        ["--file", "bits_modulator.txt", "--first", str(sndr_first(SNDR_BLANKED + 10)), "--period", str(PERIOD),
+         "--count", str(SNDR_COUNT), "--tone", str(SNDR_TONE)]
     )
     captured = capsys.readouterr()
     assert status != 0
@@ -147,17 +120,11 @@ def test_cli_fails_on_truncated_record(tmp_path, monkeypatch, capsys):
     assert "record spans" in captured.err
 
 
-def test_module_exits_non_zero_on_garbled_file(tmp_path):
+def test_module_exits_non_zero_on_garbled_file():
     print("running python3 -m meas.sndr on a garbled file")
-    bits = modulator_bits(256, 40000.0)
-    path = tmp_path / "bits.txt"
-    logic_file(path, bits, 100e-9)
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
     result = subprocess.run(
-        [sys.executable, "-m", "meas.sndr", "--file", str(path), "--first", "2e-7", "--period", str(PERIOD),
-         "--count", "128", "--tone", "40000", "--band", "1e6"],
+        [sys.executable, "-m", "meas.sndr", "--file", str(CASES / "bits_garbled.txt"), "--first", "2e-7",
+         "--period", str(PERIOD), "--count", str(GARBLED_BITS // 2), "--tone", "40000", "--band", "1e6"],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode != 0
