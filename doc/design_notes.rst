@@ -99,6 +99,70 @@ Loop delay assumed short
    2.38 pF and 324.5 kΩ. The second state at ff_hot fell from 0.83 V to
    0.64 V in the swing bench.
 
+Model
+-----
+
+Scaling model against the transistor loop at tt
+   The first-state peak of the swing bench depends on the start phase, so
+   the scaling model is compared with the transistor loop in two ways on
+   the swing bench's stimulus (-3 dBFS, 10 kHz, reset released at edge 12,
+   peak over the 512 bits after edge 44). The closed loop of
+   ``model/drs.py`` runs over 32 start phases beside the transistor peak.
+   The replay bench records the same transistor run's input, BIT and first
+   state, and ``model/replay.py`` feeds that input and those bits through
+   drs.py's first-integrator equation. It takes the RC error at the chosen
+   code (code 6, +0.59%), OTA1's unity gain from the ota1 bench (34.4 MHz)
+   and the DAC delay read from the record (6.74 ns), and compares the peaks
+   over the same 512 bits.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 22 12 20
+
+      * - Model run
+        - Model (V)
+        - Transistors (V)
+        - Model against transistors
+      * - Replay of the bits, DAC level at tt (1.0076 of full scale)
+        - 0.546
+        - 0.549
+        - -0.61%, 4.1 mV rms over the window
+      * - Replay of the recorded DAC waveform
+        - 0.545
+        - 0.549
+        - -0.77%, 4.2 mV rms
+      * - Replay of the bits, drs.py's unit DAC level
+        - 0.694
+        - 0.549
+        - +26.3%, 151 mV rms
+      * - Closed loop as scaled (8.4 ns, 25 MHz, 15 MHz, 2 ns), 32 phases
+        - 0.491 to 0.613, median 0.535
+        - 0.549
+        - inside the spread
+      * - Closed loop with the tt delay, OTA1 pole and RC at the codes, 32 phases
+        - 0.437 to 0.585, median 0.519
+        - 0.549
+        - inside the spread
+
+   The replay follows the transistors once it uses the DAC's own level. DP
+   minus DN swings 0.5985 V at tt, and through Rdac, which is sized for a
+   1 kΩ switch, that is 1.0076 of the input path's full scale. The replay
+   runs open loop, and the bits carry the transistors' ratio of DAC current
+   to input current, so a 0.76% error in that ratio integrates the 10 kHz
+   input into about 0.13 V of first state. The model agreement at each
+   corner therefore needs the DAC level among its block parameters. The
+   closed loop cannot judge a model this way: at the bench's own start
+   phase it reads 0.515 V as scaled and 0.473 V with the tt parameters, 6%
+   and 14% under the transistors, while the transistor peak lies inside
+   both spreads.
+
+   The transistor peak comes from ``signoff sim signoff/ennead.toml swing
+   --corner tt --samples 0`` at 5963469, and the replay bench read the same
+   0.5495 V. The replay figures come from ``make replay`` at ba6680f (the
+   replay and ota1 benches at tt, nominal sample, then ``python3 -m
+   model.replay``). All transistor figures are schematic, and the others
+   are model.
+
 Simulation
 ----------
 

@@ -13,9 +13,10 @@ extracted layout yet.
 
 Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R14 to
 R17 and R19 come from a later reading of the verification plan against CI's
-limit of 120 minutes, after a run that passed it had landed nothing. Rows
-R8 to R13 and R18, R20 and R21 belong to the corner, layout and model work
-and are added with it.
+limit of 120 minutes, after a run that passed it had landed nothing. Row
+R8 comes from the review of the first cut and stands with the replay that
+covers it. Rows R9 to R13 and R18, R20 and R21 belong to the corner, layout
+and model work and are added with it.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +116,23 @@ and are added with it.
      - The sequencer's RTL follows this schedule. The logic bench that
        counts 32 decisions before the first bit sampled with READY high is
        not built yet and is on the pending list.
+   * - R8
+     - The first-state peak over 512 bits of one tone from one start is
+       chaotic. The scaling script's built loop at -3 dBFS and 10 kHz spans
+       0.49 to 0.61 V over 32 start phases, so a model right in every
+       parameter can miss the transistors by 10% by chance.
+     - Blocks model_agree
+     - Compare on the same input and the same bits. The transistor run's
+       input and bit sequence are replayed through the model's
+       first-integrator equation, and the closed-loop spread is printed
+       beside it.
+     - ``make replay`` at tt reads 0.546 V against the transistors'
+       0.549 V (-0.61%), with the DAC level of 1.0076 of full scale that
+       the replay bench records. drs.py's unit DAC level reads 26% high,
+       so model_agree needs the DAC level per corner. The closed loop
+       spans 0.491 to 0.613 V over 32 phases (run at ba6680f, schematic
+       and model). model_agree at every corner waits for the model and
+       stays pending.
    * - R14
      - The first cut's CI run took 73 minutes and 403 CPU-minutes on 8
        cores. The density bench ran the whole macro in 15 runs, and the
