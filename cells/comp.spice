@@ -55,9 +55,10 @@ XSP4 decision_b decision VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436
 * td delay line
 * Set td by a poly resistor and a MIM capacitor rather than by gate delays.
 * The RC product moves far less over the corners than an inverter chain does.
+* Size the ramp for fast devices with high poly and MIM, where td is longest.
 XDN1 ramp_drive ckc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small beside the delay resistor
 XDP1 ramp_drive ckc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges the ramp well within the low phase
-XDR ramp_drive ramp VSS sky130_fd_pr__res_high_po w=0.35 l=37 $ about 38 kOhm at tt, sets td with XDC
+XDR ramp_drive ramp VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ about 33 kOhm at tt, sets td with XDC
 XDC ramp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
 XDN2 ckd_slow ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds CKD low while the ramp is high
 
