@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ennead.toml
 CORNER ?= tt
 
-.PHONY: all main drs test pytest signoff plots costs clean
+.PHONY: all main drs crossings test pytest signoff plots costs clean
 
 all: seq main
 
@@ -18,6 +18,11 @@ main:
 drs:
 	mkdir -p build
 	$(PYTHON) -m model.drs | tee build/drs.txt
+
+# Run each block's shortest bench at the crossings and write doc/crossings.rst
+CROSSINGS_JOBS ?= 3
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
