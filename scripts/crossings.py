@@ -64,10 +64,12 @@ def read_figures(folder):
 
 
 def rows_by_figure(signoff):
-    """Map each figure to the sign-off rows that judge it."""
+    """Map each figure to the sign-off rows that judge it, marking those held at every corner."""
+    corners = {corner["name"] for corner in signoff.get("corner", [])}
     rows = {}
     for spec in signoff.get("spec", []):
-        rows.setdefault(spec["figure"], []).append(spec)
+        everywhere = set(spec.get("corners", corners)) >= corners and not spec.get("stretch")
+        rows.setdefault(spec["figure"], []).append(dict(spec, everywhere=everywhere))
     return rows
 
 
@@ -78,7 +80,7 @@ def limit_text(spec):
     if "max" in spec:
         parts.append(f"at most {spec['max']:g}")
     text = f"{spec['name']}: {' and '.join(parts)} {spec.get('unit', '')}".strip()
-    if "corners" in spec:
+    if "corners" in spec and not spec["everywhere"]:
         text += f" (held at {', '.join(spec['corners'])} only)"
     if spec.get("stretch"):
         text += " (stretch)"
@@ -118,7 +120,7 @@ def collect(out, benches, corners, rows):
         for corner in corners:
             for name, values in results[bench, corner].items():
                 for spec in rows.get(f"{bench}.{name}", []):
-                    if "corners" not in spec and not spec.get("stretch") and misses(spec, values):
+                    if spec["everywhere"] and misses(spec, values):
                         missed.append((spec["name"], bench, name, corner, values))
     return results, failures, missed
 
@@ -127,7 +129,7 @@ def list_table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return lines
 
 
@@ -182,20 +184,21 @@ def write_doc(path, config_path, config, results, missed, rows, origin, command,
         "intermediate measurements whose names begin with ``raw_``. Where a row",
         "of ``signoff/ennead.toml`` reads the figure, its limit stands beside it.",
         "These rows are the specification's locked rows and the project's own.",
-        "A row held at one corner only is printed here but not applied, and rows",
-        "with mismatch samples are compared on the nominal sample.",
+        "A row held at some corners only is printed but not applied here, and a",
+        "row with mismatch samples is compared on the nominal sample.",
         "",
         "Results",
         "-------",
         "",
-        f"The figures come from ``make crossings`` at {origin}, on the schematic",
-        f"with estimated wire loads. The script ran ``{command}``,",
-        f"which took {minutes:.1f} minutes.",
+        f"The figures come from ``make crossings`` at {origin}. They are",
+        "schematic figures with estimated wire loads, on the nominal sample. The",
+        f"script ran ``{command}``, which took {minutes:.1f} minutes.",
+        "A figure marked missed lies outside a row that holds at every corner.",
         "",
     ]
     for bench in config["bench"]:
         name = bench["name"]
-        figures = sorted({figure for corner in names for figure in results[name, corner]})
+        figures = list(dict.fromkeys(figure for corner in names for figure in results[name, corner]))
         table = []
         for figure in figures:
             specs = rows.get(f"{name}.{figure}", [])
@@ -203,8 +206,7 @@ def write_doc(path, config_path, config, results, missed, rows, origin, command,
             cells = []
             for corner in names:
                 values = results[name, corner][figure]
-                judged = [spec for spec in specs if "corners" not in spec and not spec.get("stretch")]
-                mark = " (missed)" if any(misses(spec, values) for spec in judged) else ""
+                mark = " (missed)" if any(spec["everywhere"] and misses(spec, values) for spec in specs) else ""
                 cells.append(value_text(values) + mark)
             table.append([f"``{figure}``", limit] + cells)
         lines += [name, "~" * len(name), ""]
@@ -230,7 +232,11 @@ def write_doc(path, config_path, config, results, missed, rows, origin, command,
 
     lines += ["Rows missed at a crossing", "-------------------------", ""]
     if missed:
-        lines += ["These rows miss at a crossing. Each is kept as a row or listed in ``signoff/pending``.", ""]
+        lines += [
+            "These rows miss at a crossing. A miss is either mended and kept as a row",
+            "in ``signoff/kept_crossings.toml``, or listed in ``signoff/pending``.",
+            "",
+        ]
         lines += list_table(
             ["Row", "Figure", "Crossing", "Value"],
             [[row, f"``{bench}.{figure}``", corner, value_text(values)] for row, bench, figure, corner, values in missed],
