@@ -134,7 +134,7 @@ def list_table(header, rows, widths):
 
 
 def source_state():
-    """Name the commit, and any tracked file changed since it."""
+    """Name the commit, and any tracked file changed since it, as the runs start."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
     changed = [line[3:] for line in status.stdout.splitlines() if line[3:] != "doc/crossings.rst"]
@@ -271,6 +271,7 @@ def main(argv=None):
         return 1
 
     # run every bench at every crossing
+    origin = source_state()
     command = ["signoff", "sim", arguments.config, *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(arguments.jobs), "--out", arguments.out]
     print(f"crossings: {len(benches)} benches at {len(corners)} crossings on {arguments.jobs} cores")
@@ -295,7 +296,7 @@ def main(argv=None):
     for row, bench, figure, corner, values in missed:
         print(f"crossings: row {row} missed at {corner}, {bench}.{figure} = {value_text(values)}")
     write_doc(ROOT / arguments.doc, arguments.config, crossings, results, missed, rows,
-              source_state(), " ".join(command), minutes)
+              origin, " ".join(command), minutes)
     print(f"crossings: wrote {arguments.doc}, {len(missed)} rows missed")
     return 0
 
