@@ -87,6 +87,30 @@ td too long at ss_cold
    poly resistor and a 200 fF MIM capacitor, gives 5.1 ns at ff_hot and
    7.1 ns at ss_cold.
 
+td too long with fast devices and a slow ramp
+   td is almost all the ramp of the poly resistor and the MIM capacitor, so
+   it follows their product. The locked corners pair fast devices with low
+   passives only. With fast devices at 1.98 V and 85 °C and both passives
+   high, the comp bench read td = 8.36 ns against 7.8 ns, with BIT 8.51 ns
+   after the clock (``signoff sim crossings/crossings.toml comp --corner
+   ff_hot_high_rc --samples 0`` on the cells of 87aa000, schematic). The
+   ramp resistor is now 32 µm long instead of 37 µm, about 33 kΩ at tt.
+   td then reads 7.34 ns at that crossing. At tt, ss_cold and ff_hot it
+   reads 5.28, 6.31 and 4.47 ns, against 5.97, 7.09 and 5.07 ns in the CI
+   run at 8ab127f. The resolve margin is smallest with slow devices and low
+   passives, where it fell from 2.14 to 1.68 ns. At the locked corners it
+   reads 4.11, 3.88 and 3.67 ns, and dac_ron is unchanged (``signoff sim
+   signoff/ennead.toml comp --corner tt,ss_cold,ff_hot -j 3`` with the
+   change of 2de2c3b, and ``make crossings`` at cb502e4, schematic).
+   ``signoff/kept_crossings.toml`` keeps comp_td as a row at that crossing.
+   The shorter loop delay moved the swing bench's first-state peak on the
+   nominal sample from 0.470, 0.365 and 0.724 V to 0.536, 0.415 and
+   0.633 V at tt, ss_cold and ff_hot, as expected of the chaotic 512-bit
+   peak (Design review, R8). Over the five mismatch samples
+   at tt it reads 0.488 to 0.516 V, inside the 0.46 to 0.55 V of the CI
+   run at 8ab127f (``signoff sim signoff/ennead.toml swing`` at 87aa000
+   and 4aa8309, schematic). The sndr bench was not run again.
+
 Scaling
 -------
 
@@ -153,6 +177,20 @@ Active current from a powered-down deck
    cost 13.5 CPU-seconds a period at tt. The three idle macros alone cost
    4.3 CPU-seconds a period in the CI run at 8ab4bda, and active current
    now comes from the wake bench.
+
+Corners that CI does not run
+   The locked corners move devices and passives together, slow with high
+   poly and MIM and fast with low. ``make crossings`` runs the shortest
+   bench of each block at four crossings that the specification's ranges
+   also allow, and writes the Crossings page. The fast, hot crossing at
+   1.62 V keeps low passives, as ff_hot has, so that it differs from
+   ff_hot in the supply alone. At cb502e4 every bench ran at every
+   crossing. td missed with fast devices and high passives and is mended
+   above. With low passives the first integrator's peak reads 0.718 V
+   (fast devices at 1.62 V) and 0.801 V (slow devices at -40 °C) against
+   0.68 V, and the second reaches 0.801 V against 0.80 V at the slow one.
+   Both come from trim code 6, which the benches still hold at every
+   corner, and stand in the pending list until the nearest-code search.
 
 Comparator bench time-out too short
    The comp bench's time-out was first set to 8 minutes, twice the 200 to

@@ -150,6 +150,7 @@ a sound loop, so the sndr bench keeps 8192 bits.
 | `make` | Synthesises the sequencer and writes `cells/seq.spice`, then runs a short transistor conversion of `loop` at tt (the swing bench, about 560 clock periods) and prints its figures |
 | `make test` | The test command. Runs pytest, then `signoff run` whole on every configuration in `signoff/` |
 | `make drs` | Prints the dynamic range scaling and every component value |
+| `make crossings` | Runs each block's shortest bench at four crossings outside CI and writes `doc/crossings.rst` |
 | `make plots` | Draws the tt spectrum of the last signoff run into `doc/` (needs matplotlib) |
 | `make costs` | Prints the run time of every bench of the last signoff run, as in the cost table below |
 | `make seq` | Synthesises the sequencer only |
