@@ -5,7 +5,7 @@ CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs replay test pytest cases signoff plots costs clean
+.PHONY: all main drs replay crossings test pytest cases signoff plots costs clean
 
 all: seq main
 
@@ -27,6 +27,11 @@ replay:
 	$(PYTHON) -m model.replay --run $(REPLAY_OUT)/$(CORNER)/spec/replay/$(CORNER) \
 	  --ota1-run $(REPLAY_OUT)/$(CORNER)/spec/ota1/$(CORNER) > $(REPLAY_OUT)/$(CORNER).txt; \
 	  status=$$?; cat $(REPLAY_OUT)/$(CORNER).txt; exit $$status
+
+# Run each block's shortest bench at the crossings and write doc/crossings.rst
+CROSSINGS_JOBS ?= 3
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
