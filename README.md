@@ -160,6 +160,8 @@ a sound loop, so the sndr bench keeps 8192 bits.
 | `make test` | The test command. Runs pytest, then `signoff run` whole on every configuration in `signoff/` |
 | `make drs` | Prints the dynamic range scaling and every component value |
 | `make crossings` | Runs each block's shortest bench at four crossings outside CI and writes `doc/crossings.rst` |
+| `make replay` | Runs the swing stimulus on `loop` at one corner outside CI and replays its input and bits through the scaling model's first integrator |
+| `make cases` | Writes the input files in `tests/cases` that the tests read |
 | `make plots` | Draws the tt spectrum of the last signoff run into `doc/` (needs matplotlib) |
 | `make costs` | Prints the run time of every bench of the last signoff run, as in the cost table below |
 | `make seq` | Synthesises the sequencer only |
@@ -188,8 +190,13 @@ thread per run.
 | wake | ennead | EN to READY, VCM settling, then 32 bits of DOUT after READY at 0.4 of full scale with the active current over those periods |
 | power | three ennead macros | Power-down current with the first stages started at either rail, and with CLK stopped, over edges 30 to 40 |
 | comp | comp and dac | Comparator resolution against input, td, resolve margin and DAC switch resistance |
-| ota1, ota2 | int1, int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, and OTA1's swing |
+| ota1, ota2 | int1, int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, OTA1's swing, and OTA2's output common mode after a 10 mV step of its reference |
 | signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN |
+| sumpole | ffsum and comp | Time constant of the sum node, loaded by the precharging comparator |
+
+The configuration `signoff/kept_crossings.toml` runs the comp bench once more
+with fast devices at 1.98 V and 85 °C and high poly and MIM, where td came
+closest to its limit (Crossings, "Results").
 
 The swing, sndr and density benches drive `loop` with RST and CK_EN from
 sources on the sequencer's schedule (reset released at edge 12, bits
