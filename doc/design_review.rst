@@ -148,6 +148,21 @@ added with it.
      - The sumpole bench reads 1.49, 1.81 and 1.18 ns at tt, ss_cold and
        ff_hot (``signoff sim`` at e908e44, schematic), and row sum_pole
        holds the pole under 2.1 ns in CI.
+   * - R11
+     - td is mostly the ramp of a poly resistor and a MIM capacitor, and CI
+       pairs fast devices with low passives only. With fast devices at
+       1.98 V and 85 °C and high passives the comp bench read 8.36 ns
+       against 7.8 ns (the cells of 87aa000, schematic).
+     - Blocks comp_td at a crossing
+     - The ramp resistor is 32 µm long instead of 37 µm. The configuration
+       ``signoff/kept_crossings.toml`` holds comp_td at that crossing, and
+       ``make signoff`` runs it.
+     - ``signoff run signoff/kept_crossings.toml`` passes with td at
+       7.34 ns in 33 to 35 s. With slow devices and low passives the resolve
+       margin reads 1.68 ns. At the locked corners td reads 4.47 to
+       6.31 ns and the resolve margin 3.67 to 4.11 ns (``make crossings``
+       at cb502e4 and ``signoff sim`` with the change of 2de2c3b,
+       schematic). Met.
    * - R12
      - The opened common-mode loop of OTA2 has a right-half-plane pole at
        ss_cold, and the ota2 bench reads its margin from a wrapped phase,
@@ -225,21 +240,6 @@ added with it.
      - The bench table in the sign-off configuration. The sndr runs took
        55 to 58 minutes in the CI run at 8ab4bda and 33 to 36 minutes in the
        one at 8ab127f.
-   * - R11
-     - td is mostly the ramp of a poly resistor and a MIM capacitor, and CI
-       pairs fast devices with low passives only. With fast devices at
-       1.98 V and 85 °C and high passives the comp bench read 8.36 ns
-       against 7.8 ns (the cells of 87aa000, schematic).
-     - Blocks comp_td at a crossing
-     - The ramp resistor is 32 µm long instead of 37 µm. The configuration
-       ``signoff/kept_crossings.toml`` holds comp_td at that crossing, and
-       ``make signoff`` runs it.
-     - ``signoff run signoff/kept_crossings.toml`` passes with td at
-       7.34 ns in 33 to 35 s. With slow devices and low passives the resolve
-       margin reads 1.68 ns. At the locked corners td reads 4.47 to
-       6.31 ns and the resolve margin 3.67 to 4.11 ns (``make crossings``
-       at cb502e4 and ``signoff sim`` with the change of 2de2c3b,
-       schematic). Met.
    * - R21
      - The trim bank reaches 0.78 to 1.32 of Cnom. Fast devices at 1.98 V
        and 85 °C with high passives put the RC at 1.309 of nominal, 2.5%
@@ -248,9 +248,11 @@ added with it.
      - Degrades the int1_peak margin at a crossing
      - None in the circuit. The Crossings page records the code and RC
        error at each crossing with the swing bench's peaks.
-     - ``make crossings`` runs the swing bench at four crossings. It still
-       holds trim code 6 and prints no code or RC error yet. The first
-       integrator's peak reads 0.323 V with fast devices and high passives
-       and 0.801 V with slow devices and low passives, and the latter
-       is pending until the nearest-code search (at cb502e4, schematic,
-       nominal sample).
+     - The replicas read more spread than the plan's figures. With fast
+       devices and high passives both integrators sit at code 0 with 7.5%
+       and 11.5% of RC error left, and with slow devices and low passives
+       at code 15 with -5.4% and -3.7%. The first state still peaks at
+       0.476 and 0.544 V there, against 0.68 V, and the second at 0.176 and
+       0.222 V (``make crossings``, schematic, nominal sample). The range
+       shortfall stays open as trim_range on the pending list, since no
+       SNDR run covers the crossings.
