@@ -272,7 +272,11 @@ First state too large at ff_hot
    state of 0.549, 0.559 and 0.537 V (nominal sample, ``signoff sim
    signoff/ennead.toml swing --samples 0`` at each corner, commit 5963469,
    schematic). The replica reading costs about 1.4 CPU-seconds a run,
-   netlist parsing included.
+   netlist parsing included. In the CI run at fb5ba48, with the lower Rf1
+   and Rf2 and the shorter td ramp as well, the first state peaks at 0.49
+   to 0.60 V over the three corners and five samples, and sndr_tran reads
+   83.6, 81.8 and 80.3 dB at tt, ss_cold and ff_hot, against 84.9, 86.9
+   and 75.5 dB at code 6 in the CI run at 8ab127f (schematic).
 Model
 -----
 

@@ -46,10 +46,11 @@ added with it.
        worst peak over five tones and four start phases, at the stable limit
        and at -3 dBFS.
      - ``make drs`` prints the peaks per tone with the delays off and on
-       (model). The swing bench at every corner with mismatch meets both
-       rows at tt and ss_cold. The first state reaches 0.80 V at ff_hot
-       with trim code 6, so int1_peak is pending until the nearest-code
-       search (CI run at 8ab127f, schematic).
+       (model). With trim code 6 everywhere the first state reached 0.80 V
+       at ff_hot (CI run at 8ab127f). At the nearest codes the swing bench
+       with mismatch reads 0.49 to 0.60 V for the first state and 0.21 to
+       0.38 V for the second over the three corners. Met (CI run at
+       fb5ba48, schematic).
    * - R3
      - Both integrators invert, so straight feedforward wiring makes k1
        negative and the loop oscillates, while the density bench still
@@ -86,8 +87,8 @@ added with it.
        and HD3 in band.
      - ``make drs`` reads 75.7 to 83.0 dB (median 79.8 dB) over 16
        records of 8192 bits against 80.6 dB over 65536 bits (model). The
-       transistor loop reads 84.9 dB at tt (CI run at 8ab127f,
-       schematic).
+       transistor loop reads 83.6 dB at tt at the nearest trim codes (CI
+       run at fb5ba48, schematic).
    * - R7
      - The whole macro costs about 0.9 CPU-seconds a period, and the planned
        runs would need 540 CPU-minutes.
@@ -196,6 +197,9 @@ added with it.
        took 36.0 minutes and 172 CPU-minutes, 1.67 times the 103 CPU-minutes
        of its sndr runs, and it ended 16 s after the last of them. The run
        at 660f665 used 1.73 times its sndr runs' CPU time in 39.6 minutes.
+       With the trim codes, the sumpole bench and the OTA2 step the run at
+       fb5ba48 took 36.7 minutes and 177 CPU-minutes, 1.70 times the 104
+       CPU-minutes of its sndr runs, and ended 45 s after the last of them.
        Met (README cost table).
    * - R15
      - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
@@ -208,8 +212,8 @@ added with it.
      - Blocks sndr_tran
      - The sndr record stays at 8192 bits at 3.125 kHz, and the run is
        fitted to its length instead.
-     - sndr_tran reads 84.9, 86.9 and 75.5 dB at tt, ss_cold and ff_hot (CI run at
-       8ab127f, schematic). Met.
+     - sndr_tran reads 83.6, 81.8 and 80.3 dB at tt, ss_cold and ff_hot at
+       the nearest trim codes (CI run at fb5ba48, schematic). Met.
    * - R16
      - Row iactive read the power bench's active macro. With that macro
        taken out of the power bench no bench prints the figure, and the row

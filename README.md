@@ -84,34 +84,35 @@ stops without figures.
 
 ## Results
 
-The tables show the figures of the first cut, simulated on the schematic
-with estimated wire loads. None comes from an extracted layout, and none
-from the real-number model, which is not built yet. Rows not yet met, and
-parts not yet built, are listed in `signoff/pending` with their reasons,
-and the CI run prints that list.
+The tables show the figures of the design simulated on the schematic with
+estimated wire loads, each converting bench at the nearest trim codes that
+it reads from the RC replicas. None comes from an extracted layout, and
+none from the real-number model, which is not built yet. Rows not yet met,
+and parts not yet built, are listed in `signoff/pending` with their
+reasons, and the CI run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-8ab127f, on the schematic. Rows with mismatch show the range over five
+fb5ba48, on the schematic. Rows with mismatch show the range over five
 fixed-seed samples. The density row comes from `loop` driven on the
 sequencer's schedule, and the wake, iactive and ipd rows from the whole
 macro.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sndr_tt, sndr_tran: SNDR in 20 kHz, -3 dBFS, 3.125 kHz, 8192 bits (dB) | at least 74 | 84.9 | 86.9 | 75.5 | met |
-| int1_peak: first-integrator peak (V) | at most 0.68 | 0.46 to 0.55 | 0.37 to 0.42 | 0.72 to 0.80 | missed at ff_hot, pending |
-| int2_peak: second-integrator peak (V) | at most 0.80 | 0.17 to 0.25 | 0.13 to 0.16 | 0.43 to 0.64 | met |
-| density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.699 | 0.695 to 0.699 | 0.695 to 0.699 | met |
-| ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 71.0 | 71.6 | 69.4 | met |
-| ota1_pm: OTA1 phase margin (deg) | at least 55 | 79.1 | 92.5 | 67.2 | met |
-| ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 81.2 | 86.8 | 75.7 | met |
-| vmax: OTA1 linear swing (V) | at least 0.80 | | 1.20 | | met |
-| ota2_pm: OTA2 phase margin (deg) | at least 55 | 72.6 | 83.0 | 64.3 | met |
-| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.8 | 83.3 | 76.8 | met |
+| sndr_tt, sndr_tran: SNDR in 20 kHz, -3 dBFS, 3.125 kHz, 8192 bits (dB) | at least 74 | 83.6 | 81.8 | 80.3 | met |
+| int1_peak: first-integrator peak (V) | at most 0.68 | 0.49 to 0.55 | 0.49 to 0.60 | 0.54 to 0.55 | met |
+| int2_peak: second-integrator peak (V) | at most 0.80 | 0.23 to 0.38 | 0.21 to 0.38 | 0.22 to 0.38 | met |
+| density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.703 | 0.699 to 0.703 | 0.691 to 0.703 | met |
+| ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 70.3 | 70.9 | 68.6 | met |
+| ota1_pm: OTA1 phase margin (deg) | at least 55 | 79.0 | 92.3 | 67.2 | met |
+| ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 81.1 | 86.7 | 75.7 | met |
+| vmax: OTA1 linear swing (V) | at least 0.80 | | 1.19 | | met |
+| ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.1 | 83.3 | 65.1 | met |
+| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.1 | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
 | wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | met |
 | ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | met |
-| iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | 0.38 (printed) | 0.42 (printed) | met |
+| iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | met |
 | sndr_model, model_agree | | | | | model not built, pending |
 
 The project adds rows of its own for the cases found in review.
@@ -122,17 +123,34 @@ The project adds rows of its own for the cases found in review.
 | dout_errors: bits after READY where DOUT differs from BIT | at most 0 | 0 | 0 | 0 |
 | vcm_settle: VCM settled to 1 mV after EN_B falls (µs) | at most 2.34 | 1.21 | 1.43 | 0.99 |
 | signs_zero: loop-filter zero (kHz) | 300 to 900 | 573 | 472 | 721 |
-| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -107.6 | -106.8 | -108.6 |
-| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 34.4 | 42.4 | 32.3 |
-| dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.8 | 4.0 | 1.6 |
-| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.80 | 4.67 | 4.27 |
-| comp_td: comparator clock to retiming clock (ns) | at most 7.8 | 5.97 | 7.09 | 5.07 |
-| dac_ron: closed DAC switch resistance (Ω) | at most 1000 | 237 | 762 | 158 |
+| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -107.9 | -107.2 | -108.6 |
+| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 34.3 | 42.1 | 32.2 |
+| ota2_cm_overshoot: OTA2 output common mode after a 10 mV reference step (%) | at most 23 | 12.4 | 14.3 | 10.7 |
+| sum_pole: sum-node time constant with the resistors' sidewall (ns) | at most 2.1 | 1.49 | 1.81 | 1.18 |
+| dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.7 | 4.7 | 1.5 |
+| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.11 | 3.88 | 3.67 |
+| comp_td: comparator clock to retiming clock (ns) | at most 7.8 | 5.28 | 6.31 | 4.47 |
+| dac_ron: closed DAC switch resistance (Ω) | at most 1000 | 236 | 762 | 158 |
 
-The first integrator's peak misses at ff_hot because this first cut holds
-both integrators at trim code 6 at every corner. At ff_hot the RC product
-is about 0.78 of nominal, so the integrator gains and the first state
-grow. The benches will find the nearest code at each corner next.
+The configuration `signoff/kept_crossings.toml` passed in the same run, with
+comp_td at 7.34 ns for fast devices at 1.98 V and 85 °C with high poly and
+MIM (the same figure as the Crossings page).
+
+The converting benches picked these trim codes in the same run. The RC
+error is what the replica reads at the chosen code, over the five mismatch
+samples of the swing and density benches and the one of the sndr and wake
+benches.
+
+| Corner | First integrator | RC error (%) | Second integrator | RC error (%) |
+|---|---|---|---|---|
+| tt | 6 | 0.47 to 0.88 | 5 | -0.65 to -0.47 |
+| ss_cold | 1 | -1.28 to -0.88 | 0 or 1 | -2.23 to 2.25 |
+| ff_hot | 12 | -1.33 to -0.93 | 12 | 0.50 to 0.69 |
+
+At ss_cold the second integrator's RC lies within a fraction of a percent
+of the level between codes 0 and 1, so the replica's own mismatch picks
+code 0 in some samples and code 1 in others. Either code leaves about 2.2%
+of error.
 
 The power bench prints the share of the running clock as well. With CLK
 stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
@@ -146,7 +164,7 @@ The spectrum below is the tt record of the same run, drawn by `make plots`
 The scaling script reads 80.6 dB of SQNR for the loop as it models it
 (single-pole OTAs, 8.4 ns of loop delay, no noise) at -3 dBFS and
 3.125 kHz over 65536 bits, and 75.7 to 83.0 dB over 16 records
-of 8192 bits with different start phases (model, `make drs`). Over 48
+of 8192 bits with different start phases (model, `make drs` at fb5ba48). Over 48
 start phases it reads 75.7 to 84.7 dB with 8192 bits at 3.125 kHz and
 70.2 to 84.4 dB with 4096 bits at 6.25 kHz (model, `python3 -m model.drs
 --records 48 --record-bits N`). A 4096-bit record can read under 74 dB on
@@ -210,33 +228,40 @@ loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit 8ab127f on
+The table below comes from the clean-clone `.ci/run` at commit fb5ba48 on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
-each deck's transient, and AC and DC name its sweeps.
+each deck's transient, and AC and DC name its sweeps. The AC beside the
+converting benches is the reading of the RC replicas.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 | 2063 | 2129 | 1973 | 102.8 |
-| swing | 15 | 558 | 132 to 135 | 136 to 144 | 127 to 136 | 33.7 |
-| density | 15 | 302 | 71 to 76 | 74 to 78 | 72 to 74 | 18.6 |
-| wake | 3 | 84 | 116 | 147 | 138 | 6.7 |
-| power | 3 | 41 | 116 | 129 | 136 | 6.3 |
-| comp | 3 | 5 and DC | 41 | 63 | 49 | 2.5 |
-| ota1 | 3 | AC and DC | 10 | 9.3 | 9.8 | 0.5 |
-| signs | 3 | AC | 0.6 | 0.6 | 0.6 | 0.0 |
-| ota2 | 3 | AC | 0.3 | 0.4 | 0.2 | 0.0 |
+| sndr | 3 | 8241 and AC | 2073 | 2141 | 2025 | 104.0 |
+| swing | 15 | 558 and AC | 144 to 150 | 140 to 147 | 138 to 147 | 36.0 |
+| density | 15 | 302 and AC | 76 to 80 | 74 to 79 | 69 to 75 | 18.9 |
+| power | 3 | 41 | 130 | 137 | 145 | 6.9 |
+| wake | 3 | 84 and AC | 112 | 130 | 115 | 6.0 |
+| comp | 3 | 5 and DC | 65 | 65 | 55 | 3.1 |
+| ota1 | 3 | AC and DC | 9.1 | 8.3 | 10 | 0.5 |
+| ota2 | 3 | 26 and AC | 0.9 | 0.7 | 1.0 | 0.0 |
+| signs | 3 | AC | 0.5 | 0.6 | 0.6 | 0.0 |
+| sumpole | 3 | AC | 0.3 | 0.4 | 0.3 | 0.0 |
 
-The whole `.ci/run` took 36.0 minutes and 172 CPU-minutes (user and
+The whole `.ci/run` took 36.7 minutes and 177 CPU-minutes (user and
 system time of every process, pytest and synthesis included). The three
-sndr runs start first, 16 s into the run, and take 102.8 CPU-minutes. The
-last of them ended 16 s before the run did, and every other bench was done
-by minute 15. The run therefore used 1.67 times the CPU time of the sndr
-runs. The planted fault reran ota1_pm at three corners in 10 s. A second
-clean-clone run at 660f665, with the same benches and the same figures
-where they were compared, took 39.6 minutes and 197 CPU-minutes on the same machine, 1.73 times the
-114.2 CPU-minutes of its sndr runs, and ended 18 s after the last of them.
+sndr runs start first, 12 s into the run, and take 104.0 CPU-minutes. The
+last of them ended 45 s before the run did, 35 s of which is
+`signoff/kept_crossings.toml`, and every other bench was done by minute
+15. The run therefore used 1.70 times the CPU time of the sndr runs. The
+planted fault reran ota1_pm at three corners in 10 s.
+
+Earlier clean-clone runs on the same machine, before the trim codes, the
+sumpole bench and the OTA2 step, took 36.0 minutes and 172 CPU-minutes at
+8ab127f (1.67 times its sndr runs) and 39.6 minutes and 197 CPU-minutes
+at 660f665 (1.73 times). Reading the RC replicas costs about 1.4
+CPU-seconds a run, netlist parsing included, and the swing runs took
+about 8% longer than at 8ab127f, within the spread between those two runs.
 
 The same benches cost different amounts on different machines. In the
 clean-clone run at 8ab4bda the sndr runs took 169 CPU-minutes and the swing
