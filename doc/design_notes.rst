@@ -401,21 +401,21 @@ Corners that CI does not run
    poly and MIM and fast with low. ``make crossings`` runs the shortest
    bench of each block at four crossings that the specification's ranges
    also allow, and writes the Crossings page. The fast, hot crossing at
-   1.62 V keeps low passives, as ff_hot has, so that it differs from
-   ff_hot in the supply alone. At cb502e4 every bench ran at every
-   crossing. td missed with fast devices and high passives and is mended
-   above. With low passives and trim code 6 on both integrators the first
-   integrator's peak read 0.718 V (fast devices at 1.62 V) and 0.801 V
-   (slow devices at -40 °C) against 0.68 V, and the second reached 0.801 V
-   against 0.80 V at the slow one. With the nearest codes from the RC
-   replicas the swing bench reads at most 0.568 V for the first state and
-   0.364 V for the second at any crossing. The codes run out at two
-   crossings. Fast devices with high passives sit at code 0 with 7.5% and
-   11.5% of RC error left, and slow devices with low passives at code 15
-   with -5.4% and -3.7%, more than the plan's spreads predicted. Both
-   states stay under their rows there, but no SNDR run covers the
-   crossings, so the range stays open as trim_range on the pending list
-   (``make crossings``, schematic, nominal sample).
+   1.62 V keeps low passives, as ff_hot has, so that it differs from ff_hot
+   in the supply alone. At cb502e4 every bench ran at every crossing. td
+   missed with fast devices and high passives and is mended above. With low
+   passives and trim code 6 on both integrators the first integrator's peak
+   read 0.718 V (fast devices at 1.62 V) and 0.801 V (slow devices at -40
+   °C) against 0.68 V, and the second reached 0.801 V against 0.80 V at the
+   slow one. With the nearest codes from the RC replicas the swing bench
+   reads at most 0.568 V for the first state and 0.364 V for the second at
+   any crossing. The codes run out at two crossings. Fast devices with high
+   passives sit at code 0 with 7.5% and 11.5% of RC error left, and slow
+   devices with low passives at code 15 with -5.4% and -3.7%, more than the
+   2.5% that a hand calculation from the kit's spreads gave. Both states
+   stay under their rows there, but no SNDR run covers the crossings, so
+   the range stays open as trim_range on the pending list (``make
+   crossings`` at 57606fe, schematic, nominal sample).
 
 Comparator bench time-out too short
    The comp bench's time-out was first set to 8 minutes, twice the 200 to
