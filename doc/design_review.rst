@@ -257,6 +257,6 @@ added with it.
        and 11.5% of RC error left, and with slow devices and low passives
        at code 15 with -5.4% and -3.7%. The first state still peaks at
        0.476 and 0.544 V there, against 0.68 V, and the second at 0.176 and
-       0.222 V (``make crossings``, schematic, nominal sample). The range
+       0.222 V (``make crossings`` at 57606fe, schematic, nominal sample). The range
        shortfall stays open as trim_range on the pending list, since no
        SNDR run covers the crossings.
