@@ -254,7 +254,11 @@ sndr runs start first, 12 s into the run, and take 104.0 CPU-minutes. The
 last of them ended 45 s before the run did, 35 s of which is
 `signoff/kept_crossings.toml`, and every other bench was done by minute
 15. The run therefore used 1.70 times the CPU time of the sndr runs. The
-planted fault reran ota1_pm at three corners in 10 s.
+planted fault reran ota1_pm at three corners in 10 s. A second clean-clone
+run at 1d82aed, whose changes from fb5ba48 touch only text and the
+spectrum plot, gave the same figures in 38.2 minutes and 182 CPU-minutes,
+1.68 times the 108.4 CPU-minutes of its sndr runs, and ended 41 s after
+the last of them.
 
 Earlier clean-clone runs on the same machine, before the trim codes, the
 sumpole bench and the OTA2 step, took 36.0 minutes and 172 CPU-minutes at
