@@ -30,6 +30,10 @@ xrep1 rep1_in rep1_out 0 int1_replica
 Vrep2 rep2_in 0 DC {vdd/2} AC 1
 xrep2 rep2_in rep2_out 0 int2_replica
 
+* trim bank, C = Cnom (trim_fixed + trim_unit code)
+.csparam trim_fixed = 0.78
+.csparam trim_unit = 0.036
+
 * replica time constants at nominal RC, 4 Rin 0.78 C1nom and 4 Ri2 0.78 C2nom
 .csparam rep1_tau_nominal = 1.265347e-06
 .csparam rep2_tau_nominal = 2.966122e-06

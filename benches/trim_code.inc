@@ -32,8 +32,8 @@ if (rc1_unit lt 0.6) or (rc1_unit gt 1.6) or (rc2_unit lt 0.6) or (rc2_unit gt 1
 end
 
 * pick the nearest codes
-let code1 = floor((1/rc1_unit - 0.78)/0.036 + 0.5)
-let code2 = floor((1/rc2_unit - 0.78)/0.036 + 0.5)
+let code1 = floor((1/rc1_unit - trim_fixed)/trim_unit + 0.5)
+let code2 = floor((1/rc2_unit - trim_fixed)/trim_unit + 0.5)
 if code1 lt 0
   let code1 = 0
 end
@@ -48,8 +48,8 @@ if code2 gt 15
 end
 
 * print the codes and the RC error left at them
-let rc1_error_pct = (rc1_unit*(0.78 + 0.036*code1) - 1)*100
-let rc2_error_pct = (rc2_unit*(0.78 + 0.036*code2) - 1)*100
+let rc1_error_pct = (rc1_unit*(trim_fixed + trim_unit*code1) - 1)*100
+let rc2_error_pct = (rc2_unit*(trim_fixed + trim_unit*code2) - 1)*100
 echo "t1_code = $&code1"
 echo "t2_code = $&code2"
 echo "rc1_error_pct = $&rc1_error_pct"

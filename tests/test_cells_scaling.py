@@ -48,9 +48,19 @@ def test_feedforward(design):
         assert length == pytest.approx(drs.poly_length(ohms), abs=0.01)
 
 
-def test_replica_time_constants(design):
+def bench_constant(name):
     text = (ROOT / "benches" / "trim.inc").read_text()
+    match = re.search(rf"^\.csparam {name} = ([0-9.e+-]+)", text, re.MULTILINE)
+    assert match, f"{name} missing from the trim drive"
+    return float(match.group(1))
+
+
+def test_trim_bank_constants():
+    assert bench_constant("trim_fixed") == drs.TRIM_FIXED
+    assert bench_constant("trim_unit") == drs.TRIM_UNIT
+
+
+def test_replica_time_constants(design):
     for name, ohms, farads in (("rep1", design.rin, design.c1), ("rep2", design.ri2, design.c2)):
-        match = re.search(rf"^\.csparam {name}_tau_nominal = ([0-9.e+-]+)", text, re.MULTILINE)
-        assert match, f"{name}_tau_nominal missing from the trim drive"
-        assert float(match.group(1)) == pytest.approx(4 * ohms * 0.78 * farads, rel=1e-5)
+        expected = 4 * ohms * drs.TRIM_FIXED * farads
+        assert bench_constant(f"{name}_tau_nominal") == pytest.approx(expected, rel=1e-5)
