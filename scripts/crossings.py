@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 RUN_ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted", re.IGNORECASE)
 TRIM_FIGURES = ("t1_code", "rc1_error_pct", "t2_code", "rc2_error_pct")
+TRIM_BENCHES = ("swing", "wake")
 
 
 def load_config(path):
@@ -112,6 +113,8 @@ def collect(out, benches, corners, rows):
         # require every figure at every crossing
         expected = {name for corner in corners for name in results[bench, corner]}
         expected |= {figure.split(".", 1)[1] for figure in rows if figure.startswith(bench + ".")}
+        if bench in TRIM_BENCHES:
+            expected |= set(TRIM_FIGURES)
         for corner in corners:
             for name in sorted(expected - set(results[bench, corner])):
                 failures.append(f"{bench} at {corner}: no figure {name}")
@@ -213,22 +216,15 @@ def write_doc(path, config_path, config, results, missed, rows, origin, command,
         lines += list_table(["Figure", "Row and limit"] + names, table, [18, 26] + [14] * len(names))
         lines.append("")
 
-    lines += ["Trim codes", "----------", ""]
-    swing = [results.get(("swing", corner), {}) for corner in names]
-    if all(figure in figures for figures in swing for figure in TRIM_FIGURES):
-        lines += [
-            "The swing bench finds the nearest trim code of each integrator at its",
-            "corner. The table above gives the codes and the RC error left at each",
-            "crossing beside the peaks of both states.",
-            "",
-        ]
-    else:
-        lines += [
-            "The swing and wake benches hold both integrators at trim code 6, so",
-            "they print no trim code or RC error at the crossings yet, and their",
-            "peaks above are those of code 6.",
-            "",
-        ]
+    lines += [
+        "Trim codes",
+        "----------",
+        "",
+        "The swing bench finds the nearest trim code of each integrator at its",
+        "corner. The table above gives the codes and the RC error left at each",
+        "crossing beside the peaks of both states.",
+        "",
+    ]
 
     lines += ["Rows missed at a crossing", "-------------------------", ""]
     if missed:

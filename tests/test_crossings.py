@@ -50,6 +50,16 @@ def test_missing_figure_fails_at_its_crossing(tmp_path):
     assert "comp at fast_high: no figure resolve_margin_ns" in failures
 
 
+def test_missing_trim_codes_fail(tmp_path):
+    print("running swing without the trim figures at one crossing")
+    for corner, text in (("slow_low", "t1_code = 15\nrc1_error_pct = -5.4\nt2_code = 15\nrc2_error_pct = -3.7\n"), ("fast_high", "")):
+        folder = tmp_path / "spec" / "swing" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text + "int1_peak_v = 0.5\n")
+    _, failures, _ = crossings.collect(tmp_path, ["swing"], CORNERS, {})
+    assert sorted(failures) == [f"swing at fast_high: no figure {name}" for name in sorted(crossings.TRIM_FIGURES)]
+
+
 def test_missing_run_fails(tmp_path):
     print("leaving out one run folder")
     write_run(tmp_path, "slow_low", "td_ns = 4.1\nresolve_margin_ns = 1.7\n")
