@@ -258,7 +258,10 @@ planted fault reran ota1_pm at three corners in 10 s. A second clean-clone
 run at 1d82aed, whose changes from fb5ba48 touch only text and the
 spectrum plot, gave the same figures in 38.2 minutes and 182 CPU-minutes,
 1.68 times the 108.4 CPU-minutes of its sndr runs, and ended 41 s after
-the last of them.
+the last of them. A third run at 8d83a24, after the state-peak measurement
+and the trim constants moved into shared includes, gave the same figures
+again in 37.3 minutes and 180 CPU-minutes, 1.70 times the 105.9
+CPU-minutes of its sndr runs, and ended 34 s after the last of them.
 
 Earlier clean-clone runs on the same machine, before the trim codes, the
 sumpole bench and the OTA2 step, took 36.0 minutes and 172 CPU-minutes at
