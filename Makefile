@@ -1,24 +1,41 @@
 # Ennead-Loop
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs replay crossings test pytest cases signoff plots costs clean
+.PHONY: all main drs layout layout-plot loop-cost replay crossings test pytest cases signoff plots costs clean
 
-all: seq main
+all: seq layout main
 
 -include make/seq.mk
 
 # Run a short transistor conversion of the loop at one corner
-main:
+main: layout
 	signoff sim $(CONFIG) swing --corner $(CORNER) --samples 0 --out build/main
 
 # Print the dynamic range scaling and the component values
 drs:
 	mkdir -p build
 	$(PYTHON) -m model.drs | tee build/drs.txt
+
+# Draw the first integrator's leaves into build/layout
+layout:
+	$(LAYOUT_PYTHON) layout/int1.py
+
+# Plot the drawn first integrator into doc/int1_layout.png
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py --gds build/layout/int1.gds --out doc/int1_layout.png
+
+# Time 64 periods of the loop on the schematic and on the drawn leaves, outside CI
+COST_OUT ?= build/loop_cost
+loop-cost: layout
+	signoff sim layout/loop_cost.toml loop_cost --corner tt --samples 0 -j 1 --schematic --out $(COST_OUT)/schematic
+	signoff sim layout/loop_cost.toml loop_cost --corner tt --samples 0 -j 1 --out $(COST_OUT)/extracted
+	$(PYTHON) scripts/run_costs.py --run $(COST_OUT)/schematic/spec --longest loop_cost
+	$(PYTHON) scripts/run_costs.py --run $(COST_OUT)/extracted/spec --longest loop_cost
 
 # Replay a transistor swing run through the model's first integrator, outside CI
 replay:
@@ -43,11 +60,24 @@ pytest:
 cases:
 	$(PYTHON) -m tests.casegen
 
-signoff:
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+# Run the small configurations on one core each beside the long one, and
+# print their logs after it. They are niced, so that they take the cores
+# that the three sndr runs leave idle rather than slow the other benches.
+signoff: layout
+	@mkdir -p build; status=0; others=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/ennead.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, beside the next run on one core, log in build/$$name.log"; \
+	  nice -n 10 signoff run $$config -j 1 > build/$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	echo "signoff run signoff/ennead.toml"; \
+	signoff run signoff/ennead.toml || status=1; \
+	for entry in $$others; do \
+	  name=$${entry#*:}; \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$$name.toml"; \
+	  cat build/$$name.log; \
 	done; exit $$status
 
 # Plot the tt spectrum of the last signoff run

@@ -32,8 +32,8 @@ XM7 OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128
 XM8 OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * compensation
-XRzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.35 l=1.5 $ 2.5 kOhm, longer flattens the loop gain near crossover at ss_cold
-XRzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
+XRzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ 3.4 kOhm drawn, the zero makes up the phase that the drawn network's output and bank wiring takes
+XRzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.35 l=2.5
 XCcp zerop OUTP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, loop crossover 34 MHz at tt
 XCcn zeron OUTN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
