@@ -6,7 +6,7 @@ CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs layout layout-plot loop-cost replay crossings test pytest cases signoff plots costs clean
+.PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings test pytest cases signoff plots costs clean
 
 all: seq layout main
 
@@ -32,10 +32,16 @@ layout-plot: layout
 # Time 64 periods of the loop on the schematic and on the drawn leaves, outside CI
 COST_OUT ?= build/loop_cost
 loop-cost: layout
-	signoff sim layout/loop_cost.toml loop_cost --corner tt --samples 0 -j 1 --schematic --out $(COST_OUT)/schematic
-	signoff sim layout/loop_cost.toml loop_cost --corner tt --samples 0 -j 1 --out $(COST_OUT)/extracted
+	signoff sim layout/extraction.toml loop_cost --corner tt --samples 0 -j 1 --schematic --out $(COST_OUT)/schematic
+	signoff sim layout/extraction.toml loop_cost --corner tt --samples 0 -j 1 --out $(COST_OUT)/extracted
 	$(PYTHON) scripts/run_costs.py --run $(COST_OUT)/schematic/spec --longest loop_cost
 	$(PYTHON) scripts/run_costs.py --run $(COST_OUT)/extracted/spec --longest loop_cost
+
+# Read the drawn integrator's RC at every trim code and corner against its replica, outside CI
+RC_OUT ?= build/int1_rc
+int1-rc: layout
+	signoff sim layout/extraction.toml int1_rc --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	  --samples 0 -j 4 --out $(RC_OUT)
 
 # Replay a transistor swing run through the model's first integrator, outside CI
 replay:

@@ -257,6 +257,48 @@ Sum-node pole under the resistors' sidewall
    as at 87aa000 and with the sidewall added at its old lengths, run before
    commit 35da326.
 
+First integrator layout
+-----------------------
+
+Latch-up distance in the mirror row
+   The first drawing of ota1_core failed Magic's LU.2 rule at seven places
+   in the mirror row. With M7, M8 and the tail in 32 µm and 20 µm fingers,
+   the middle of that wide row lay more than 15 µm from its P+ ring. A tap
+   column on each side of the reference device now keeps every point of
+   the row within reach, and both leaves pass KLayout's and Magic's rules.
+
+Extraction cut OTA1's margin and crossover
+   On the first extraction the ota1 bench read 66.7° and 26.4 MHz at tt
+   and 56.9° and 24.5 MHz at ff_hot, against 80.3° and 34.1 MHz and 68.8°
+   and 31.9 MHz on the leaves' schematic, so ota1_ugf missed at ff_hot.
+   Runs of the tt deck with parts of the extraction's wiring capacitance
+   taken out read 77.7° and 31.6 MHz without the network's and 68.1° and
+   28.2 MHz without the core's. The load comes from the network, mostly the
+   outputs' wiring to ground and to each other (about 195 fF and 104 fF)
+   and the trim banks whose switches are open, which hang their own wiring
+   on the outputs through the bank units. The zero resistor is now 2.5 µm
+   instead of 1.5 µm (about 3.4 kΩ), which lowers the zero under the second
+   pole. The extraction reads 71.9° and 33.5 MHz at tt, 67.7° and 50.3 MHz
+   at ss_cold, where the loop gain stays near 0 dB over a wide band, and
+   64.8° and 27.4 MHz at ff_hot (``signoff run signoff/int1.toml`` at
+   5ae0eb6, extracted).
+
+Unit capacitors read low against one large plate
+   With the banks drawn in units of 0.012 Cnom the integrator's RC at the
+   code that the replica chose read 0.975 of nominal at tt, 0.964 at
+   ss_cold and 0.936 at ff_hot, while the replica, still one 40 µm plate,
+   put each of them within 1.2% of nominal. The kit's MIM model has a
+   perimeter term that is 7% of a 4.745 µm unit at tt and moves from about
+   1% to 12% between the low and high cap corners, and 65 units read 2.3%
+   under the plate at tt, 1.1% over at ss_cold and 5.6% under at ff_hot.
+   The replica is now built of 65 of the bank's own units (one device with
+   m = 65), and the fixed part draws 61 units, since the wiring adds about
+   four units' worth between each output and its summing node. At the
+   chosen codes the drawn integrator now reads 0.999 of nominal at tt
+   (code 6), 0.994 at ss_cold (code 1) and 1.011 at ff_hot (code 14)
+   (``make int1-rc`` at 4d1f07d, extracted). ff_hot now needs code 14 of
+   15 where it took 12, because its units are smaller there.
+
 Trim
 ----
 
