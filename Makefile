@@ -67,15 +67,15 @@ cases:
 	$(PYTHON) -m tests.casegen
 
 # Run the small configurations on one core each beside the long one, and
-# print their logs after it. They are niced, so that they take the cores
-# that the three sndr runs leave idle rather than slow the other benches.
+# print their logs after it. They are not niced, because a niced bench waits
+# behind eight busy workers until its own time-out passes.
 signoff: layout
 	@mkdir -p build; status=0; others=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/ennead.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config, beside the next run on one core, log in build/$$name.log"; \
-	  nice -n 10 signoff run $$config -j 1 > build/$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	  signoff run $$config -j 1 > build/$$name.log 2>&1 & others="$$others $$!:$$name"; \
 	done; \
 	echo "signoff run signoff/ennead.toml"; \
 	signoff run signoff/ennead.toml || status=1; \

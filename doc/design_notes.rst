@@ -278,10 +278,14 @@ Extraction cut OTA1's margin and crossover
    and the trim banks whose switches are open, which hang their own wiring
    on the outputs through the bank units. The zero resistor is now 2.5 µm
    instead of 1.5 µm (about 3.4 kΩ), which lowers the zero under the second
-   pole. The extraction reads 71.9° and 33.5 MHz at tt, 67.7° and 50.3 MHz
-   at ss_cold, where the loop gain stays near 0 dB over a wide band, and
-   64.8° and 27.4 MHz at ff_hot (``signoff run signoff/int1.toml`` at
-   5ae0eb6, extracted).
+   pole. With the fixed part at 61 units the extraction reads 71.6° and
+   33.5 MHz at tt, 67.5° and 50.4 MHz at ss_cold, where the loop gain stays
+   near 0 dB over a wide band, and 64.5° and 27.5 MHz at ff_hot (ota1 bench
+   of ``signoff/int1.toml`` in the clean-clone CI run at 4d1f07d,
+   extracted). The first figures above come from ``signoff run
+   signoff/int1.toml`` and from the same deck run by hand without parts of
+   its wiring capacitance, before the zero resistor and the fixed part
+   changed (extracted).
 
 Unit capacitors read low against one large plate
    With the banks drawn in units of 0.012 Cnom the integrator's RC at the
@@ -296,7 +300,7 @@ Unit capacitors read low against one large plate
    four units' worth between each output and its summing node. At the
    chosen codes the drawn integrator now reads 0.999 of nominal at tt
    (code 6), 0.994 at ss_cold (code 1) and 1.011 at ff_hot (code 14)
-   (``make int1-rc`` at 4d1f07d, extracted). ff_hot now needs code 14 of
+   (``make int1-rc`` at 08b22ef, extracted). ff_hot now needs code 14 of
    15 where it took 12, because its units are smaller there.
 
 Trim

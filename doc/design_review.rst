@@ -134,6 +134,24 @@ added with it.
        spans 0.491 to 0.613 V over 32 phases (run at ba6680f, schematic
        and model). model_agree at every corner waits for the model and
        stays pending.
+   * - R9
+     - The ota1 bench opens the differential loop at the summing nodes and
+       the common-mode loop between CMSENSE and CMGATE. A flat extraction
+       of int1 joins each pair into one net, so the rows would fail unrun
+       or simulate the schematic while labelled extracted.
+     - Blocks ota1_gain and ota1_pm on the extraction
+     - The amplifier core ``ota1_core`` and the network ``int1_rc`` are
+       drawn as two leaves, with the summing nodes, CMSENSE and CMGATE as
+       their ports. Both configurations list the leaves with their layout
+       keys, and ``int1``, ``ota1``, ``loop`` and ``ennead`` stay .include
+       files that join them.
+     - In the clean-clone CI run at 4d1f07d the run decks of the ota1,
+       swing, density, sndr, signs, wake and power benches hold
+       ``int1_rc`` and ``ota1_core`` as Magic extracted them, in every
+       run folder, and no run.sp holds a copy of either (cells.spice and
+       run.sp of each run, searched). ota1_pm reads 71.6°, 67.5° and 64.5° at
+       tt, ss_cold and ff_hot in ``signoff/int1.toml`` on the extraction.
+       Met.
    * - R10
      - The sum node sees Rf1 and Rf2 in parallel with their own
        capacitance, which the kit's resistor model leaves without its
@@ -244,6 +262,19 @@ added with it.
      - The bench table in the sign-off configuration. The sndr runs took
        55 to 58 minutes in the CI run at 8ab4bda and 33 to 36 minutes in the
        one at 8ab127f.
+   * - R20
+     - The planted Miller fault edited cells/ota1.spice. Once the amplifier
+       core has a layout key every bench simulates its extraction, so the
+       patched schematic changes nothing and the fault passes.
+     - Fails the faults check
+     - The same slip, the Miller capacitors crossed to the opposite
+       outputs, is planted in OTA2, which stays a schematic, and aimed at
+       ota2_pm. The drawn block has a layout fault of its own, the last
+       P-side Rdac segment strapped to SUMP in layout/int1.py, which LVS in
+       ``signoff/int1.toml`` catches.
+     - With the OTA2 patch applied to a copy, the ota2 bench reads 9.1°,
+       10.9° and 5.0° at tt, ss_cold and ff_hot (``signoff sim`` at
+       d317348, schematic).
    * - R21
      - The trim bank reaches 0.78 to 1.32 of Cnom. Fast devices at 1.98 V
        and 85 °C with high passives put the RC at 1.309 of nominal, 2.5%

@@ -73,9 +73,10 @@ of Cnom. A hand calculation from the kit's corner spreads of res_high_po
 and the MIM capacitor puts the RC product between 0.78 and 1.24 of nominal,
 and the nearest code then leaves at most ±2.2% of error. Set each code from
 your RC calibration. It reads an RC replica of each integrator, four of
-its input resistors in series loading a copy of its fixed capacitor
+its input resistors in series loading 0.78 Cnom built as the bank is built
 (`int1_replica` and `int2_replica` in `cells/`), and picks the nearest
-code. Every converting testbench does the same in its own deck. It reads
+code. The first integrator's replica takes 65 of its bank's unit
+capacitors, so that it follows the unit's perimeter over the corners. Every converting testbench does the same in its own deck. It reads
 both replicas with one AC point at its corner and mismatch sample, sets
 T1 and T2 through a 1 kΩ source impedance, and prints t1_code, t2_code and
 the RC error left at each code (rc1_error_pct, rc2_error_pct) before it
@@ -175,13 +176,17 @@ a sound loop, so the sndr bench keeps 8192 bits.
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the sequencer and writes `cells/seq.spice`, then runs a short transistor conversion of `loop` at tt (the swing bench, about 560 clock periods) and prints its figures |
-| `make test` | The test command. Runs pytest, then `signoff run` whole on every configuration in `signoff/` |
+| `make test` | The test command. Runs pytest, draws the layout, then `signoff run` whole on every configuration in `signoff/`, the small ones on one core each beside `signoff/ennead.toml` |
 | `make drs` | Prints the dynamic range scaling and every component value |
 | `make crossings` | Runs each block's shortest bench at four crossings outside CI and writes `doc/crossings.rst` |
 | `make replay` | Runs the swing stimulus on `loop` at one corner outside CI and replays its input and bits through the scaling model's first integrator |
 | `make cases` | Writes the input files in `tests/cases` that the tests read |
 | `make plots` | Draws the tt spectrum of the last signoff run into `doc/` (needs matplotlib) |
 | `make costs` | Prints the run time of every bench of the last signoff run, as in the cost table below |
+| `make layout` | Draws the first integrator's leaves, `ota1_core` and `int1_rc`, into `build/layout/` with `layout/int1.py` |
+| `make layout-plot` | Draws `doc/int1_layout.png` from the layout |
+| `make loop-cost` | Times 64 clock periods of `loop` at tt on the leaves' schematic and on their extraction, outside CI |
+| `make int1-rc` | Reads the drawn first integrator's RC at every trim code and corner against its replica, outside CI |
 | `make seq` | Synthesises the sequencer only |
 
 CI runs `.ci/run`, which installs the Python packages, checks the tools and
@@ -189,7 +194,9 @@ calls `make test`.
 
 The project needs these tools on the path: ngspice 45, Yosys with
 `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, and `signoff`, the project's sign-off tool. The last line of a
+and pytest, a Python 3 with the klayout module (`$PYTHON_EXE` if set),
+and `signoff`, the project's sign-off tool. The sign-off of the drawn leaves
+also calls KLayout, Magic and Netgen through `signoff`. The last line of a
 `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
