@@ -89,7 +89,7 @@ signoff: layout
 # Plot the tt spectrum of the last signoff run
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_spectrum.py --file build/signoff/ennead/spec/sndr/tt/bits.txt \
-	  --out doc/sndr_spectrum_tt.png --label "sndr bench, schematic, tt, signoff run"
+	  --out doc/sndr_spectrum_tt.png --label "int1 extracted, tt, signoff run"
 
 # Print the cost of each bench of the last signoff run
 costs:

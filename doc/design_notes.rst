@@ -461,7 +461,12 @@ Corners that CI does not run
    2.5% that a hand calculation from the kit's spreads gave. Both states
    stay under their rows there, but no SNDR run covers the crossings, so
    the range stays open as trim_range on the pending list (``make
-   crossings`` at 57606fe, schematic, nominal sample).
+   crossings`` at 57606fe, schematic, nominal sample). Once the first
+   integrator's bank was built of drawn units, whose perimeter
+   capacitance falls away at low MIM, the slow, low-RC crossing left
+   -10.7% on the first integrator at code 15, and its state peaked at
+   0.673 V against 0.68 V (``make crossings`` at 7a9331d, schematic with
+   the units).
 
 Comparator bench time-out too short
    The comp bench's time-out was first set to 8 minutes, twice the 200 to

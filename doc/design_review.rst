@@ -8,15 +8,14 @@ script's ideal and built loops (R1, R6, R8, R15) and from short transistor
 runs of the first cut (R10 to R12, R15, R17), and the plan carries each
 fix. The last column names the test or run that covers the finding and
 gives its result so far. A result says which run produced it and whether it
-comes from the model or the schematic. Nothing in this table comes from an
-extracted layout yet.
+comes from the model, the schematic or the extracted first integrator.
 
 Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R8, R10
 and R12 come from the review of the first cut. Rows R14 to R17 and R19 come
 from a later reading of the verification plan against CI's limit of 120
-minutes, after a run that passed it had landed nothing. Rows R9, R11, R13
-and R18, R20 and R21 belong to the corner, layout and model work and are
-added with it.
+minutes, after a run that passed it had landed nothing. Rows R9, R11, R18,
+R20 and R21 come with the corner and layout work. R13, the power bench's
+cost, has no line of its own, since R14 carries its fix.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +48,9 @@ added with it.
        (model). With trim code 6 everywhere the first state reached 0.80 V
        at ff_hot (CI run at 8ab127f). At the nearest codes the swing bench
        with mismatch reads 0.49 to 0.60 V for the first state and 0.21 to
-       0.38 V for the second over the three corners. Met (CI run at
-       fb5ba48, schematic).
+       0.38 V for the second over the three corners (CI run at fb5ba48,
+       schematic), and 0.50 to 0.58 V and 0.20 to 0.40 V with the first
+       integrator extracted (CI run at 7a9331d). Met.
    * - R3
      - Both integrators invert, so straight feedforward wiring makes k1
        negative and the loop oscillates, while the density bench still
@@ -218,7 +218,10 @@ added with it.
        With the trim codes, the sumpole bench and the OTA2 step the run at
        fb5ba48 took 36.7 minutes and 177 CPU-minutes, 1.70 times the 104
        CPU-minutes of its sndr runs, and ended 45 s after the last of them.
-       Met (README cost table).
+       With the first integrator extracted the run at 7a9331d took 43.6
+       minutes and 211.5 CPU-minutes, 1.68 times the 126.1 CPU-minutes of
+       its sndr runs, and ended 8 s after the last of them. Met (README cost
+       table, see R18).
    * - R15
      - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
        sound loop reads under 74 dB by chance. The
@@ -252,16 +255,41 @@ added with it.
        0.8 and the count of bits where DOUT differs from BIT at 0.
      - dout_density reads 0.719 (23 ones in 32 bits) and dout_errors 0 at
        every corner. Met (CI run at 8ab127f, schematic).
+   * - R18
+     - The CPU budget counted the benches alone. The fault reruns, the
+       crossing configuration, synthesis, pytest and the drawn block's DRC,
+       LVS and extraction come on top, and the extraction puts every drawn
+       finger and dummy into every loop bench. A fixed budget in minutes
+       does not hold from one machine to the next.
+     - Fails the budget
+     - The budget is relative to the three sndr runs. With the first
+       integrator extracted a run ends at most 10 minutes after them, in
+       under 90 minutes, with at most 1.9 times their CPU time. The leaves
+       are drawn with one dummy at each end of a row and fingers as wide as
+       the matching allows, and the extracted loop may cost at most 25% more
+       per period than the schematic. ``signoff/int1.toml`` and
+       ``signoff/kept_crossings.toml`` run beside ``signoff/ennead.toml`` on
+       one core each.
+     - ``make loop-cost`` at 5ae0eb6 reads 0.20 to 0.21 CPU-seconds a
+       period on the leaves' schematic and 0.22 to 0.24 on their
+       extraction, 14% more (three pairs of runs at tt, one core). The
+       clean-clone ``.ci/run`` at 7a9331d took 43.6 minutes and 211.5
+       CPU-minutes, 1.68 times the 126.1 CPU-minutes of its sndr runs, and
+       ended 8 s after the last of them. The drawn block's DRC, LVS,
+       extraction, ota1 bench and planted fault were done in its first
+       three minutes. Met.
    * - R19
      - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
        of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run
        would then stop CI before its own failure is reported.
      - Nothing lands
-     - The sndr bench gets 85 minutes. Every other bench gets about twice
-       its measured run.
+     - The sndr bench gets 85 minutes on the schematic and 95 with the
+       first integrator extracted. Every other bench gets about twice its
+       measured run.
      - The bench table in the sign-off configuration. The sndr runs took
-       55 to 58 minutes in the CI run at 8ab4bda and 33 to 36 minutes in the
-       one at 8ab127f.
+       55 to 58 minutes in the CI run at 8ab4bda, 33 to 36 minutes in the
+       one at 8ab127f and 41 to 43 minutes with the first integrator
+       extracted in the one at 7a9331d, against 95 minutes.
    * - R20
      - The planted Miller fault edited cells/ota1.spice. Once the amplifier
        core has a layout key every bench simulates its extraction, so the
@@ -283,11 +311,14 @@ added with it.
      - Degrades the int1_peak margin at a crossing
      - None in the circuit. The Crossings page records the code and RC
        error at each crossing with the swing bench's peaks.
-     - The replicas read more spread than the plan's figures. With fast
-       devices and high passives both integrators sit at code 0 with 7.5%
-       and 11.5% of RC error left, and with slow devices and low passives
-       at code 15 with -5.4% and -3.7%. The first state still peaks at
-       0.476 and 0.544 V there, against 0.68 V, and the second at 0.176 and
-       0.222 V (``make crossings`` at 57606fe, schematic, nominal sample). The range
+     - The replicas read more spread than the plan's figures. With the
+       first integrator's bank in drawn units, fast devices and high
+       passives leave both integrators at code 0 with 8.6% and 11.5% of RC
+       error, and slow devices and low passives at code 15 with -10.7% and
+       -3.7%. The first state peaks at 0.477 and 0.673 V there, against
+       0.68 V, and the second at 0.191 and 0.523 V (``make crossings`` at
+       7a9331d, schematic with the drawn unit capacitors, nominal sample).
+       Before the units, the same crossings left -5.4% on the first
+       integrator and its state peaked at 0.544 V (at 57606fe). The
        shortfall stays open as trim_range on the pending list, since no
        SNDR run covers the crossings.

@@ -158,3 +158,75 @@ LVS merges the drawn fingers before it compares them.
 The schematic of int1_rc lists the 61 fixed and 45 trim units of each side
 (212 in all) and its replica counts 65 units as one device with m = 65.
 The extraction of int1_rc holds 212 units and the 8 dummies.
+
+Sign-off
+--------
+
+``signoff/int1.toml`` judges both leaves for DRC in KLayout's and Magic's
+rules, LVS and extraction, and simulates the extraction in the ota1 bench
+at tt, ss_cold and ff_hot. ``signoff/ennead.toml`` lists the same leaves
+with their layout keys, so that every bench that holds them simulates the
+extraction. Both ran in the clean-clone CI run at 7a9331d.
+
+.. list-table:: Leaf results, ``signoff run signoff/int1.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Size (µm)
+     - Area (µm²)
+     - DRC errors
+     - LVS
+     - Wiring (fF)
+   * - ota1_core
+     - 105.6 × 354.8
+     - 37471
+     - 0
+     - match
+     - 992
+   * - int1_rc
+     - 162.6 × 350.6
+     - 57023
+     - 0
+     - match
+     - 2217
+
+``int1`` is 278.5 × 354.8 µm.
+
+.. list-table:: OTA1 in its integrator, ota1 bench, extracted leaves
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (°)
+     - Crossover (MHz)
+     - CM phase margin (°)
+   * - tt
+     - 70.3
+     - 71.6
+     - 33.5
+     - 84.1
+   * - ss_cold
+     - 71.1
+     - 67.5
+     - 50.4
+     - 92.5
+   * - ff_hot
+     - 68.3
+     - 64.5
+     - 27.5
+     - 76.3
+
+On the leaves' schematic with the old 1.5 µm zero resistor the bench read
+80.3° and 34.1 MHz at tt. The design notes tell how the extraction took
+that margin and how the longer zero resistor gave it back.
+
+Planted fault
+-------------
+
+``tests/faults/int1_rdac_on_sum.patch`` straps the last P-side Rdac
+segment to SUMP in layout/int1.py, a slip in wiring the common-centroid
+array. ``signoff/int1.toml`` rebuilds the layout with ``make layout`` under
+the patch, and LVS fails, as the faults check requires. The circuit fault
+of the project, the crossed Miller capacitors, is planted in OTA2, which
+stays a schematic, because a patch of cells/ota1.spice no longer reaches
+any bench once the core is drawn.

@@ -85,57 +85,68 @@ stops without figures.
 
 ## Results
 
-The tables show the figures of the design simulated on the schematic with
-estimated wire loads, each converting bench at the nearest trim codes that
-it reads from the RC replicas. None comes from an extracted layout, and
-none from the real-number model, which is not built yet. Rows not yet met,
-and parts not yet built, are listed in `signoff/pending` with their
-reasons, and the CI run prints that list.
+The first integrator's two leaves, the amplifier core `ota1_core` and the
+network `int1_rc`, are drawn and extracted (see the page First integrator
+layout). Every bench that holds them simulates Magic's extraction
+of both, and every other block its schematic with estimated wire loads.
+The column "Netlist" says which. "int1 extracted" marks a row whose bench
+holds the extracted leaves, and "schematic" a row whose bench holds no part
+of the first integrator. signoff's own table labels every row of
+`signoff/ennead.toml` "on the schematic", but the run folders show the
+extracted leaves in every run of the ota1, signs, swing, density, sndr,
+wake and power benches. Each converting bench runs at the nearest trim
+codes that it reads from the RC replicas. No figure comes from the
+real-number model, which is not built yet. Rows not yet met, and parts not
+yet built, are listed in `signoff/pending` with their reasons, and the CI
+run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-fb5ba48, on the schematic. Rows with mismatch show the range over five
-fixed-seed samples. The density row comes from `loop` driven on the
-sequencer's schedule, and the wake, iactive and ipd rows from the whole
-macro.
+7a9331d, and the run at 4d1f07d gave the same figures. Rows with mismatch show the range over five fixed-seed samples.
+The density row comes from `loop` driven on the sequencer's schedule, and
+the wake, iactive and ipd rows from the whole macro.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| sndr_tt, sndr_tran: SNDR in 20 kHz, -3 dBFS, 3.125 kHz, 8192 bits (dB) | at least 74 | 83.6 | 81.8 | 80.3 | met |
-| int1_peak: first-integrator peak (V) | at most 0.68 | 0.49 to 0.55 | 0.49 to 0.60 | 0.54 to 0.55 | met |
-| int2_peak: second-integrator peak (V) | at most 0.80 | 0.23 to 0.38 | 0.21 to 0.38 | 0.22 to 0.38 | met |
-| density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.703 | 0.699 to 0.703 | 0.691 to 0.703 | met |
-| ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 70.3 | 70.9 | 68.6 | met |
-| ota1_pm: OTA1 phase margin (deg) | at least 55 | 79.0 | 92.3 | 67.2 | met |
-| ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 81.1 | 86.7 | 75.7 | met |
-| vmax: OTA1 linear swing (V) | at least 0.80 | | 1.19 | | met |
-| ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.1 | 83.3 | 65.1 | met |
-| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.1 | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
-| wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | met |
-| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | met |
-| iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | met |
-| sndr_model, model_agree | | | | | model not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| sndr_tt, sndr_tran: SNDR in 20 kHz, -3 dBFS, 3.125 kHz, 8192 bits (dB) | at least 74 | 76.75 | 82.48 | 80.32 | int1 extracted | met |
+| int1_peak: first-integrator peak (V) | at most 0.68 | 0.50 to 0.55 | 0.51 to 0.56 | 0.51 to 0.58 | int1 extracted | met |
+| int2_peak: second-integrator peak (V) | at most 0.80 | 0.20 to 0.40 | 0.23 to 0.38 | 0.21 to 0.30 | int1 extracted | met |
+| density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.699 | 0.695 to 0.699 | 0.695 to 0.699 | int1 extracted | met |
+| ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 70.3 | 71.1 | 68.3 | int1 extracted | met |
+| ota1_pm: OTA1 phase margin (deg) | at least 55 | 71.6 | 67.5 | 64.5 | int1 extracted | met |
+| ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 84.1 | 92.5 | 76.3 | int1 extracted | met |
+| vmax: OTA1 linear swing (V) | at least 0.80 | | 1.21 | | int1 extracted | met |
+| ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.1 | 83.3 | 65.1 | schematic | met |
+| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.1 | schematic | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
+| wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | int1 extracted | met |
+| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | int1 extracted | met |
+| iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | int1 extracted | met |
+| sndr_model, model_agree | | | | | | model not built, pending |
 
 The project adds rows of its own for the cases found in review.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| dout_density: ones density of DOUT, 32 bits after READY, 0.4 of full scale | 0.6 to 0.8 | 0.719 | 0.719 | 0.719 |
-| dout_errors: bits after READY where DOUT differs from BIT | at most 0 | 0 | 0 | 0 |
-| vcm_settle: VCM settled to 1 mV after EN_B falls (µs) | at most 2.34 | 1.21 | 1.43 | 0.99 |
-| signs_zero: loop-filter zero (kHz) | 300 to 900 | 573 | 472 | 721 |
-| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -107.9 | -107.2 | -108.6 |
-| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 34.3 | 42.1 | 32.2 |
-| ota2_cm_overshoot: OTA2 output common mode after a 10 mV reference step (%) | at most 23 | 12.4 | 14.3 | 10.7 |
-| sum_pole: sum-node time constant with the resistors' sidewall (ns) | at most 2.1 | 1.49 | 1.81 | 1.18 |
-| dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.7 | 4.7 | 1.5 |
-| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.11 | 3.88 | 3.67 |
-| comp_td: comparator clock to retiming clock (ns) | at most 7.8 | 5.28 | 6.31 | 4.47 |
-| dac_ron: closed DAC switch resistance (Ω) | at most 1000 | 236 | 762 | 158 |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| dout_density: ones density of DOUT, 32 bits after READY, 0.4 of full scale | 0.6 to 0.8 | 0.719 | 0.688 | 0.719 | int1 extracted |
+| dout_errors: bits after READY where DOUT differs from BIT | at most 0 | 0 | 0 | 0 | int1 extracted |
+| vcm_settle: VCM settled to 1 mV after EN_B falls (µs) | at most 2.34 | 1.20 | 1.43 | 0.99 | int1 extracted |
+| signs_zero: loop-filter zero (kHz) | 300 to 900 | 578 | 475 | 728 | int1 extracted |
+| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -109.6 | -108.6 | -110.5 | int1 extracted |
+| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 33.5 | 50.4 | 27.5 | int1 extracted |
+| ota2_cm_overshoot: OTA2 output common mode after a 10 mV reference step (%) | at most 23 | 12.4 | 14.3 | 10.7 | schematic |
+| sum_pole: sum-node time constant with the resistors' sidewall (ns) | at most 2.1 | 1.49 | 1.81 | 1.18 | schematic |
+| dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.7 | 4.5 | 1.5 | int1 extracted |
+| comp_resolve: td less the 10 µV latch time and flop setup (ns) | at least 0 | 4.11 | 3.88 | 3.67 | schematic |
+| comp_td: comparator clock to retiming clock (ns) | at most 7.8 | 5.28 | 6.31 | 4.47 | schematic |
+| dac_ron: closed DAC switch resistance (Ω) | at most 1000 | 236 | 762 | 158 | schematic |
 
-The configuration `signoff/kept_crossings.toml` passed in the same run, with
-comp_td at 7.34 ns for fast devices at 1.98 V and 85 °C with high poly and
-MIM (the same figure as the Crossings page).
+The configuration `signoff/int1.toml` judges the drawn leaves on their
+own. In the same CI run it passed with zero DRC errors in KLayout's and
+Magic's rules, an LVS match for both leaves, ota1_pm at 71.6°, 67.5° and
+64.5° at tt, ss_cold and ff_hot on the extraction, and its planted layout
+fault caught by LVS. The configuration `signoff/kept_crossings.toml` passed
+too, with comp_td at 7.34 ns for fast devices at 1.98 V and 85 °C with
+high poly and MIM (the same figure as the Crossings page, schematic).
 
 The converting benches picked these trim codes in the same run. The RC
 error is what the replica reads at the chosen code, over the five mismatch
@@ -144,14 +155,17 @@ benches.
 
 | Corner | First integrator | RC error (%) | Second integrator | RC error (%) |
 |---|---|---|---|---|
-| tt | 6 | 0.47 to 0.88 | 5 | -0.65 to -0.47 |
-| ss_cold | 1 | -1.28 to -0.88 | 0 or 1 | -2.23 to 2.25 |
-| ff_hot | 12 | -1.33 to -0.93 | 12 | 0.50 to 0.69 |
+| tt | 6 or 7 | -1.73 to 1.76 | 5 | -0.65 to -0.47 |
+| ss_cold | 1 | -0.20 to 0.12 | 0 or 1 | -2.23 to 2.25 |
+| ff_hot | 14 | -1.27 to -0.95 | 12 | 0.50 to 0.69 |
 
-At ss_cold the second integrator's RC lies within a fraction of a percent
-of the level between codes 0 and 1, so the replica's own mismatch picks
-code 0 in some samples and code 1 in others. Either code leaves about 2.2%
-of error.
+At tt the first integrator's RC lies near the level between codes 6 and 7,
+and at ss_cold the second's near the level between codes 0 and 1, so the
+replica's own mismatch picks either code in different samples. Either code
+leaves under 2.3% of error. The first integrator's replica is built of the
+bank's own unit capacitors, and `make int1-rc` reads the drawn network's
+RC at the chosen codes as 0.999 of nominal at tt (code 6), 0.994 at
+ss_cold (code 1) and 1.011 at ff_hot (code 14) (extracted, at 08b22ef).
 
 The power bench prints the share of the running clock as well. With CLK
 stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
@@ -215,7 +229,7 @@ thread per run.
 | wake | ennead | EN to READY, VCM settling, then 32 bits of DOUT after READY at 0.4 of full scale with the active current over those periods |
 | power | three ennead macros | Power-down current with the first stages started at either rail, and with CLK stopped, over edges 30 to 40 |
 | comp | comp and dac | Comparator resolution against input, td, resolve margin and DAC switch resistance |
-| ota1, ota2 | int1, int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, OTA1's swing, and OTA2's output common mode after a 10 mV step of its reference |
+| ota1, ota2 | int1 (drawn leaves), int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, OTA1's swing, and OTA2's output common mode after a 10 mV step of its reference |
 | signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN |
 | sumpole | ffsum and comp | Time constant of the sum node, loaded by the precharging comparator |
 
@@ -235,62 +249,84 @@ loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit fb5ba48 on
+The table below comes from the clean-clone `.ci/run` at commit 7a9331d on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
 each deck's transient, and AC and DC name its sweeps. The AC beside the
-converting benches is the reading of the RC replicas.
+converting benches is the reading of the RC replicas. Every bench but
+comp, ota2 and sumpole holds the extracted first integrator.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 and AC | 2073 | 2141 | 2025 | 104.0 |
-| swing | 15 | 558 and AC | 144 to 150 | 140 to 147 | 138 to 147 | 36.0 |
-| density | 15 | 302 and AC | 76 to 80 | 74 to 79 | 69 to 75 | 18.9 |
-| power | 3 | 41 | 130 | 137 | 145 | 6.9 |
-| wake | 3 | 84 and AC | 112 | 130 | 115 | 6.0 |
-| comp | 3 | 5 and DC | 65 | 65 | 55 | 3.1 |
-| ota1 | 3 | AC and DC | 9.1 | 8.3 | 10 | 0.5 |
-| ota2 | 3 | 26 and AC | 0.9 | 0.7 | 1.0 | 0.0 |
-| signs | 3 | AC | 0.5 | 0.6 | 0.6 | 0.0 |
-| sumpole | 3 | AC | 0.3 | 0.4 | 0.3 | 0.0 |
+| sndr | 3 | 8241 and AC | 2505 | 2592 | 2472 | 126.1 |
+| swing | 15 | 558 and AC | 166 to 171 | 162 to 174 | 164 to 170 | 42.0 |
+| density | 15 | 302 and AC | 94 to 119 | 87 to 104 | 86 to 94 | 24.0 |
+| power | 3 | 41 | 172 | 186 | 191 | 9.2 |
+| wake | 3 | 84 and AC | 158 | 123 | 118 | 6.7 |
+| comp | 3 | 5 and DC | 37 | 54 | 48 | 2.3 |
+| ota1 | 3 | AC and DC | 24 | 21 | 27 | 1.2 |
+| ota2 | 3 | 26 and AC | 0.7 | 0.7 | 1.0 | 0.0 |
+| signs | 3 | AC | 0.6 | 0.5 | 0.6 | 0.0 |
+| sumpole | 3 | AC | 0.2 | 0.3 | 0.3 | 0.0 |
 
-The whole `.ci/run` took 36.7 minutes and 177 CPU-minutes (user and
-system time of every process, pytest and synthesis included). The three
-sndr runs start first, 12 s into the run, and take 104.0 CPU-minutes. The
-last of them ended 45 s before the run did, 35 s of which is
-`signoff/kept_crossings.toml`, and every other bench was done by minute
-15. The run therefore used 1.70 times the CPU time of the sndr runs. The
-planted fault reran ota1_pm at three corners in 10 s. A second clean-clone
-run at 1d82aed, whose changes from fb5ba48 touch only text and the
-spectrum plot, gave the same figures in 38.2 minutes and 182 CPU-minutes,
-1.68 times the 108.4 CPU-minutes of its sndr runs, and ended 41 s after
-the last of them. A third run at 8d83a24, after the state-peak measurement
-and the trim constants moved into shared includes, gave the same figures
-again in 37.3 minutes and 180 CPU-minutes, 1.70 times the 105.9
-CPU-minutes of its sndr runs, and ended 34 s after the last of them.
+`signoff/int1.toml` and `signoff/kept_crossings.toml` run beside it on one
+core each. In the same run the drawn block's DRC took 20 s, its LVS 22 s
+and its extraction 22 s, its ota1 bench 30, 57 and 56 s at tt, ss_cold
+and ff_hot while every core was busy, and its planted fault 5 s. Both
+configurations were done within the first three minutes.
 
-Earlier clean-clone runs on the same machine, before the trim codes, the
-sumpole bench and the OTA2 step, took 36.0 minutes and 172 CPU-minutes at
-8ab127f (1.67 times its sndr runs) and 39.6 minutes and 197 CPU-minutes
-at 660f665 (1.73 times). Reading the RC replicas costs about 1.4
-CPU-seconds a run, netlist parsing included, and the swing runs took
-about 8% longer than at 8ab127f, within the spread between those two runs.
+The whole `.ci/run` took 43.6 minutes and 211.5 CPU-minutes (user and
+system time of every process, pytest, synthesis and layout included). The
+three sndr runs start first and take 126.1 CPU-minutes, so the run used
+1.68 times their CPU time. It ended 8 s after the last of them, and every
+other bench was done by minute 18. Three sndr runs and `make crossings`
+of the work below ran beside its sndr runs on the five idle cores. The
+clean-clone run at 4d1f07d, which differs only in running the two small
+configurations niced, gave the same figures in 43.0 minutes and 209.5
+CPU-minutes, 1.68 times its 124.6 CPU-minutes of sndr runs. There the
+niced `signoff/kept_crossings.toml` timed out behind the busy cores and
+failed, so they now run at normal priority.
+
+With the first integrator on the schematic, the runs at fb5ba48, 1d82aed
+and 8d83a24 took 36.7 to 38.2 minutes and 177 to 182 CPU-minutes, 1.68 to
+1.70 times their 104.0 to 108.4 CPU-minutes of sndr runs. The extraction
+made the sndr runs about 18% longer.
+
+#### The extracted loop
+
+Magic extracts every finger and dummy of a drawn leaf as a device of its
+own. The table counts the devices of each leaf (from `layout/int1.py`'s
+extraction in `signoff/int1.toml`).
+
+| Leaf | Transistors, schematic | Transistors, extracted | Resistors, schematic and extracted | MIM capacitors, schematic and extracted | Wiring capacitors, extracted |
+|---|---|---|---|---|---|
+| ota1_core | 24 | 35 (2 dummies) | 4 and 22 | 4 and 4 | 190 |
+| int1_rc | 14 | 14 | 16 and 18 (2 dummies) | 212 and 220 (8 dummies) | 244 |
+
+`make loop-cost` runs `loop` for 76.5 clock periods at tt (reset released
+at edge 12, then 64 converting periods) at trim codes 6 and 5, once on the
+leaves' schematic and once on their extraction, one run at a time on one
+core. In three pairs of runs at 5ae0eb6 ngspice took 15.3 to 15.8 s on the
+schematic and 17.2 to 18.3 s on the extraction, 0.20 to 0.21 and 0.22 to
+0.24 CPU-seconds a period. The extracted loop costs 14% more per period,
+within the 25% allowed. The sndr runs grew by about 18% between CI runs,
+which also differ in load.
 
 The same benches cost different amounts on different machines. In the
 clean-clone run at 8ab4bda the sndr runs took 169 CPU-minutes and the swing
-runs 1.7 times as long as here. In the run at 19b57d4 the sndr runs took
-119.8 CPU-minutes but the comp, power and wake benches about as long as before,
-so that run used 1.90 times the CPU time of its sndr runs. Those three
-benches now run at larger maximum steps (0.5, 20 and 48 ns), chosen where
-their figures stay within 3.1 ps, 0.7% and 2.4 ns of the old steps at every
-corner.
+runs 1.7 times as long as in the schematic runs above. In the run at
+19b57d4 the sndr runs took 119.8 CPU-minutes but the comp, power and wake
+benches about as long as before, so that run used 1.90 times the CPU time
+of its sndr runs. Those three benches now run at larger maximum steps
+(0.5, 20 and 48 ns), chosen where their figures stay within 3.1 ps, 0.7%
+and 2.4 ns of the old steps at every corner.
 
 Each bench has a time-out of about twice its longest run on the slower
 machine of the run at 8ab4bda, so a run that slows down fails at once. For
 the comp, power and wake benches, which have changed since, that is their
-run here times 1.7. The sndr runs get 85 minutes instead, because twice
-their run there would outlast CI's own limit of 120 minutes.
+schematic run here times 1.7. The sndr runs get 95 minutes instead,
+because twice their run would outlast CI's own limit of 120 minutes.
 
 The sndr record stays at 8192 bits (see the spread under Results), and
 every simulation keeps reltol = 1e-4. A sndr run at 1e-3 took half the
