@@ -303,6 +303,22 @@ Unit capacitors read low against one large plate
    (``make int1-rc`` at 08b22ef, extracted). ff_hot now needs code 14 of
    15 where it took 12, because its units are smaller there.
 
+SNDR at tt lower on the extraction
+   With the first integrator extracted the sndr bench read 76.75 dB at tt
+   in CI, against 83.6 dB on the schematic before the layout, while
+   ss_cold and ff_hot read 82.48 and 80.32 dB. The spectrum shows clean
+   second-order shaping with the harmonics under -83 dBc, and the loss
+   lies in the shaped noise between 12.5 and 20 kHz. The same record on
+   the leaves' schematic as they now stand read 81.50 dB. Three more
+   records at tt, with the input's phase at 45°, 90° and 135°, read 81.28,
+   79.01 and 82.61 dB on the extraction and 80.80, 79.24 and 81.03 dB on
+   the schematic. Over the four records the extraction reads 76.75 to
+   82.61 dB and the schematic 79.24 to 81.50 dB, so the extraction costs
+   no SNDR that these records can show, and the 0° record is a low draw
+   of the spread that R15 describes (``signoff sim`` of copies of the sndr
+   bench with the input phase changed, at 7a9331d, extracted and with
+   ``--schematic``, runs outside CI).
+
 Trim
 ----
 

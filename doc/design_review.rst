@@ -88,7 +88,10 @@ cost, has no line of its own, since R14 carries its fix.
      - ``make drs`` reads 75.7 to 83.0 dB (median 79.8 dB) over 16
        records of 8192 bits against 80.6 dB over 65536 bits (model). The
        transistor loop reads 83.6 dB at tt at the nearest trim codes (CI
-       run at fb5ba48, schematic).
+       run at fb5ba48, schematic). With the first integrator extracted it
+       reads 76.75 dB, and four input phases at tt read 76.75 to 82.61 dB
+       on the extraction against 79.24 to 81.50 dB on the schematic
+       (CI run at 7a9331d and ``signoff sim`` runs outside CI).
    * - R7
      - The whole macro costs about 0.9 CPU-seconds a period, and the planned
        runs would need 540 CPU-minutes.
@@ -234,7 +237,9 @@ cost, has no line of its own, since R14 carries its fix.
      - The sndr record stays at 8192 bits at 3.125 kHz, and the run is
        fitted to its length instead.
      - sndr_tran reads 83.6, 81.8 and 80.3 dB at tt, ss_cold and ff_hot at
-       the nearest trim codes (CI run at fb5ba48, schematic). Met.
+       the nearest trim codes (CI run at fb5ba48, schematic), and 76.75,
+       82.48 and 80.32 dB with the first integrator extracted (CI run at
+       7a9331d). Met.
    * - R16
      - Row iactive read the power bench's active macro. With that macro
        taken out of the power bench no bench prints the figure, and the row
