@@ -221,9 +221,9 @@ cost, has no line of its own, since R14 carries its fix.
        With the trim codes, the sumpole bench and the OTA2 step the run at
        fb5ba48 took 36.7 minutes and 177 CPU-minutes, 1.70 times the 104
        CPU-minutes of its sndr runs, and ended 45 s after the last of them.
-       With the first integrator extracted the run at 7a9331d took 43.6
-       minutes and 211.5 CPU-minutes, 1.68 times the 126.1 CPU-minutes of
-       its sndr runs, and ended 8 s after the last of them. Met (README cost
+       With the first integrator extracted the run at e8c6011 took 42.1
+       minutes and 204.1 CPU-minutes, 1.68 times the 121.7 CPU-minutes of
+       its sndr runs, and ended 3 s after the last of them. Met (README cost
        table, see R18).
    * - R15
      - A 4096-bit record at -3 dBFS and 6.25 kHz spreads so widely that a
@@ -278,11 +278,11 @@ cost, has no line of its own, since R14 carries its fix.
      - ``make loop-cost`` at 5ae0eb6 reads 0.20 to 0.21 CPU-seconds a
        period on the leaves' schematic and 0.22 to 0.24 on their
        extraction, 14% more (three pairs of runs at tt, one core). The
-       clean-clone ``.ci/run`` at 7a9331d took 43.6 minutes and 211.5
-       CPU-minutes, 1.68 times the 126.1 CPU-minutes of its sndr runs, and
-       ended 8 s after the last of them. The drawn block's DRC, LVS,
+       clean-clone ``.ci/run`` at e8c6011 took 42.1 minutes and 204.1
+       CPU-minutes, 1.68 times the 121.7 CPU-minutes of its sndr runs, and
+       ended 3 s after the last of them. The drawn block's DRC, LVS,
        extraction, ota1 bench and planted fault were done in its first
-       three minutes. Met.
+       two minutes. Met.
    * - R19
      - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
        of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run
@@ -293,8 +293,8 @@ cost, has no line of its own, since R14 carries its fix.
        measured run.
      - The bench table in the sign-off configuration. The sndr runs took
        55 to 58 minutes in the CI run at 8ab4bda, 33 to 36 minutes in the
-       one at 8ab127f and 41 to 43 minutes with the first integrator
-       extracted in the one at 7a9331d, against 95 minutes.
+       one at 8ab127f and 40 to 42 minutes with the first integrator
+       extracted in the one at e8c6011, against 95 minutes.
    * - R20
      - The planted Miller fault edited cells/ota1.spice. Once the amplifier
        core has a layout key every bench simulates its extraction, so the

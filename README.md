@@ -102,7 +102,7 @@ run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-7a9331d, and the run at 4d1f07d gave the same figures. Rows with mismatch show the range over five fixed-seed samples.
+e8c6011, and the runs at 4d1f07d and 7a9331d gave the same figures. Rows with mismatch show the range over five fixed-seed samples.
 The density row comes from `loop` driven on the sequencer's schedule, and
 the wake, iactive and ipd rows from the whole macro.
 
@@ -249,7 +249,7 @@ loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit 7a9331d on
+The table below comes from the clean-clone `.ci/run` at commit e8c6011 on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
@@ -259,39 +259,39 @@ comp, ota2 and sumpole holds the extracted first integrator.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 and AC | 2505 | 2592 | 2472 | 126.1 |
-| swing | 15 | 558 and AC | 166 to 171 | 162 to 174 | 164 to 170 | 42.0 |
-| density | 15 | 302 and AC | 94 to 119 | 87 to 104 | 86 to 94 | 24.0 |
-| power | 3 | 41 | 172 | 186 | 191 | 9.2 |
-| wake | 3 | 84 and AC | 158 | 123 | 118 | 6.7 |
-| comp | 3 | 5 and DC | 37 | 54 | 48 | 2.3 |
-| ota1 | 3 | AC and DC | 24 | 21 | 27 | 1.2 |
-| ota2 | 3 | 26 and AC | 0.7 | 0.7 | 1.0 | 0.0 |
-| signs | 3 | AC | 0.6 | 0.5 | 0.6 | 0.0 |
+| sndr | 3 | 8241 and AC | 2430 | 2498 | 2372 | 121.7 |
+| swing | 15 | 558 and AC | 158 to 167 | 162 to 173 | 160 to 164 | 41.0 |
+| density | 15 | 302 and AC | 84 to 110 | 92 to 103 | 88 to 94 | 23.6 |
+| power | 3 | 41 | 143 | 140 | 155 | 7.3 |
+| wake | 3 | 84 and AC | 123 | 136 | 116 | 6.3 |
+| comp | 3 | 5 and DC | 48 | 58 | 40 | 2.4 |
+| ota1 | 3 | AC and DC | 23 | 21 | 27 | 1.2 |
+| ota2 | 3 | 26 and AC | 0.9 | 0.8 | 1.1 | 0.0 |
+| signs | 3 | AC | 0.6 | 0.6 | 0.6 | 0.0 |
 | sumpole | 3 | AC | 0.2 | 0.3 | 0.3 | 0.0 |
 
 `signoff/int1.toml` and `signoff/kept_crossings.toml` run beside it on one
-core each. In the same run the drawn block's DRC took 20 s, its LVS 22 s
-and its extraction 22 s, its ota1 bench 30, 57 and 56 s at tt, ss_cold
-and ff_hot while every core was busy, and its planted fault 5 s. Both
-configurations were done within the first three minutes.
+core each. In the same run the drawn block's DRC took 16 s, its LVS 17 s
+and its extraction 17 s, its ota1 bench 58, 33 and 55 s at tt, ss_cold
+and ff_hot while every core was busy, and its planted fault 4 s. Both
+configurations were done within the first two minutes.
 
-The whole `.ci/run` took 43.6 minutes and 211.5 CPU-minutes (user and
+The whole `.ci/run` took 42.1 minutes and 204.1 CPU-minutes (user and
 system time of every process, pytest, synthesis and layout included). The
-three sndr runs start first and take 126.1 CPU-minutes, so the run used
-1.68 times their CPU time. It ended 8 s after the last of them, and every
-other bench was done by minute 18. Three sndr runs and `make crossings`
-of the work below ran beside its sndr runs on the five idle cores. The
-clean-clone run at 4d1f07d, which differs only in running the two small
-configurations niced, gave the same figures in 43.0 minutes and 209.5
-CPU-minutes, 1.68 times its 124.6 CPU-minutes of sndr runs. There the
-niced `signoff/kept_crossings.toml` timed out behind the busy cores and
-failed, so they now run at normal priority.
+three sndr runs start first and take 121.7 CPU-minutes, so the run used
+1.68 times their CPU time. It ended 3 s after the last of them, and every
+other bench was done by minute 18. Nothing else ran on the machine. The
+clean-clone runs at 4d1f07d and 7a9331d gave the same figures in 43.0 and
+43.6 minutes, both at 1.68 times the CPU time of their sndr runs. The run
+at 7a9331d shared the machine's idle cores with other simulations after
+minute 21. At 4d1f07d the two small configurations ran niced, and
+`signoff/kept_crossings.toml` timed out behind the busy cores, so they now
+run at normal priority.
 
 With the first integrator on the schematic, the runs at fb5ba48, 1d82aed
 and 8d83a24 took 36.7 to 38.2 minutes and 177 to 182 CPU-minutes, 1.68 to
 1.70 times their 104.0 to 108.4 CPU-minutes of sndr runs. The extraction
-made the sndr runs about 18% longer.
+made the sndr runs about 15% longer.
 
 #### The extracted loop
 
