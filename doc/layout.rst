@@ -18,8 +18,8 @@ Building the layout
 
 Run ``make layout`` to write build/layout/ota1_core.gds,
 build/layout/int1_rc.gds and build/layout/int1.gds. The script reads the
-resistor segment lengths from cells/int1.spice and the zero resistor's
-length from cells/ota1.spice, and prints each row and the size of each
+resistor segment lengths and the unit capacitor's side from
+cells/int1.spice and the zero resistor's length from cells/ota1.spice, and prints each row and the size of each
 cell as it goes. ``make test`` and the CI run call it before sign-off.
 ``make layout-plot`` draws doc/int1_layout.png from int1.gds with
 scripts/plot_layout.py.

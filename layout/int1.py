@@ -32,7 +32,6 @@ LEAF_GAP = 10.0
 
 RS_SEGMENT = 99.53
 RS_SEGMENTS = 10
-CAP_SIDE = 4.745
 CAP_ROWS = 10
 CAP_PAIRS = 11
 TRIM_UNITS = (3, 6, 12, 24)
@@ -545,7 +544,7 @@ def int1_rc(layout, values):
     # Tie the units at the four corners to VSS as dummies. The wiring adds
     # about four units' worth between each output and its summing node, so
     # the fixed part draws 61 units, not 65.
-    rows, pairs = CAP_ROWS, CAP_PAIRS
+    rows, pairs, side = CAP_ROWS, CAP_PAIRS, values["unit_side"]
     places = sorted(((r - (rows - 1) / 2) ** 2 + (j - (pairs - 1) / 2) ** 2, r, j) for r in range(rows) for j in range(pairs))
     bank = {}
     index = 0
@@ -563,9 +562,9 @@ def int1_rc(layout, values):
             p_bottom = "SUMN" if unit is None else f"bankp{unit}"
             n_bottom = "SUMP" if unit is None else f"bankn{unit}"
             if (r, j) in dummies:
-                pair = [mimcap(CAP_SIDE, "VSS", "VSS"), mimcap(CAP_SIDE, "VSS", "VSS")]
+                pair = [mimcap(side, "VSS", "VSS"), mimcap(side, "VSS", "VSS")]
             else:
-                pair = [mimcap(CAP_SIDE, "OUTP", p_bottom), mimcap(CAP_SIDE, "OUTN", n_bottom)]
+                pair = [mimcap(side, "OUTP", p_bottom), mimcap(side, "OUTN", n_bottom)]
             items += pair if r % 2 == 0 else pair[::-1]
         leaf.add(Row(f"capacitors{r}", items, gap=1.2, pitch=CAP_TRACK_PITCH))
     return leaf.build()
