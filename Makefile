@@ -40,7 +40,7 @@ loop-cost: layout
 # Read the drawn integrator's RC at every trim code and corner against its replica, outside CI
 RC_OUT ?= build/int1_rc
 int1-rc: layout
-	signoff sim layout/extraction.toml int1_rc --corner tt,ss_cold,ff_hot --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	signoff sim layout/extraction.toml int1_rc --corner tt,ss_cold,ff_hot --at t1_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
 	  --samples 0 -j 4 --out $(RC_OUT)
 
 # Replay a transistor swing run through the model's first integrator, outside CI
