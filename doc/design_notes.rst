@@ -265,7 +265,9 @@ Latch-up distance in the mirror row
    in the mirror row. With M7, M8 and the tail in 32 µm and 20 µm fingers,
    the middle of that wide row lay more than 15 µm from its P+ ring. A tap
    column on each side of the reference device now keeps every point of
-   the row within reach, and both leaves pass KLayout's and Magic's rules.
+   the row within reach, and both leaves pass KLayout's and Magic's rules
+   (``signoff run signoff/int1.toml --only drc,lvs,pex`` before and at
+   commit 5ae0eb6).
 
 Extraction cut OTA1's margin and crossover
    On the first extraction the ota1 bench read 66.7° and 26.4 MHz at tt
@@ -284,8 +286,9 @@ Extraction cut OTA1's margin and crossover
    of ``signoff/int1.toml`` in the clean-clone CI run at 4d1f07d,
    extracted). The first figures above come from ``signoff run
    signoff/int1.toml`` and from the same deck run by hand without parts of
-   its wiring capacitance, before the zero resistor and the fixed part
-   changed (extracted).
+   its wiring capacitance, made before commit 5ae0eb6 while the zero
+   resistor and the fixed part were still the old ones (extracted, and
+   schematic where the note says so).
 
 Unit capacitors read low against one large plate
    With the banks drawn in units of 0.012 Cnom the integrator's RC at the
@@ -295,7 +298,9 @@ Unit capacitors read low against one large plate
    perimeter term that is 7% of a 4.745 µm unit at tt and moves from about
    1% to 12% between the low and high cap corners, and 65 units read 2.3%
    under the plate at tt, 1.1% over at ss_cold and 5.6% under at ff_hot.
-   The replica is now built of 65 of the bank's own units (one device with
+   These figures come from scratch decks run before commit 5ae0eb6, a copy
+   of what is now the int1_rc bench on the extraction and a deck of the
+   kit's MIM model alone at the three corners. The replica is now built of 65 of the bank's own units (one device with
    m = 65), and the fixed part draws 61 units, since the wiring adds about
    four units' worth between each output and its summing node. At the
    chosen codes the drawn integrator now reads 0.999 of nominal at tt

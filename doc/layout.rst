@@ -119,7 +119,8 @@ Magic extracts every finger and dummy as a device of its own, and every
 bench that holds the first integrator pays for each of them. The leaves
 therefore use one dummy at each end of a row and fingers as wide as the
 matching allows. The schematic lists each transistor as one device, and
-LVS merges the drawn fingers before it compares them.
+LVS merges the drawn fingers before it compares them. The table counts the
+extraction that ``signoff/int1.toml`` wrote in the CI run at e8c6011.
 
 .. list-table:: Devices of each leaf, schematic and extraction
    :header-rows: 1
@@ -217,7 +218,8 @@ extraction. Both ran in the clean-clone CI run at 7a9331d.
      - 76.3
 
 On the leaves' schematic with the old 1.5 µm zero resistor the bench read
-80.3° and 34.1 MHz at tt. The design notes tell how the extraction took
+80.3° and 34.1 MHz at tt (``signoff sim signoff/int1.toml ota1
+--schematic``, made before commit 5ae0eb6). The design notes tell how the extraction took
 that margin and how the longer zero resistor gave it back.
 
 Planted fault

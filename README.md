@@ -296,8 +296,8 @@ made the sndr runs about 15% longer.
 #### The extracted loop
 
 Magic extracts every finger and dummy of a drawn leaf as a device of its
-own. The table counts the devices of each leaf (from `layout/int1.py`'s
-extraction in `signoff/int1.toml`).
+own. The table counts the devices of each leaf in the schematic and in
+the extraction that `signoff/int1.toml` wrote in the CI run at e8c6011.
 
 | Leaf | Transistors, schematic | Transistors, extracted | Resistors, schematic and extracted | MIM capacitors, schematic and extracted | Wiring capacitors, extracted |
 |---|---|---|---|---|---|
