@@ -3,6 +3,7 @@ Ones density at 0.4 of full scale
 .param vin_diff = 0
 .param vin_dc = 0.24
 .param vin_hz = 1k
+.param vin_phase = 0
 .include benches/loop_drive.inc
 
 .control

@@ -1,5 +1,6 @@
 * Loop testbench drive
-* Needs .param vin_diff (peak differential), vin_dc (differential DC) and vin_hz.
+* Needs .param vin_diff (peak differential), vin_dc (differential DC), vin_hz
+* and vin_phase (degrees at t = 0).
 
 .param period = 195.3125n
 .param edge0 = 100n
@@ -16,9 +17,9 @@ Vrefn vrefn_src 0 {vdd/2 - 0.3}
 Rrefn vrefn_src vrefn 100
 
 * differential input through its source impedance
-Vip vip_src 0 SIN({vdd/2 + vin_dc/2} {vin_diff/2} {vin_hz} 0 0 0)
+Vip vip_src 0 SIN({vdd/2 + vin_dc/2} {vin_diff/2} {vin_hz} 0 0 {vin_phase})
 Rip vip_src vip 500
-Vin vin_src 0 SIN({vdd/2 - vin_dc/2} {vin_diff/2} {vin_hz} 0 0 180)
+Vin vin_src 0 SIN({vdd/2 - vin_dc/2} {vin_diff/2} {vin_hz} 0 0 {vin_phase + 180})
 Rin vin_src vin 500
 
 * reference current with its output resistance

@@ -3,6 +3,7 @@ Swing run with its record for the first-integrator replay
 .param vin_diff = {0.6*0.70795}
 .param vin_dc = 0
 .param vin_hz = 10k
+.param vin_phase = 0
 .include benches/loop_drive.inc
 
 .control

@@ -3,6 +3,7 @@ Transistor SNDR at -3 dBFS
 .param vin_diff = {0.6*0.70795}
 .param vin_dc = 0
 .param vin_hz = 3125
+.param vin_phase = 0
 .include benches/loop_drive.inc
 
 .control

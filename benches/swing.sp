@@ -3,6 +3,7 @@ Integrator swing at -3 dBFS
 .param vin_diff = {0.6*0.70795}
 .param vin_dc = 0
 .param vin_hz = 10k
+.param vin_phase = 0
 .include benches/loop_drive.inc
 
 .control
