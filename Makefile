@@ -6,11 +6,12 @@ CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings test pytest cases signoff plots costs clean
+.PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings sndr-phases test pytest cases signoff plots costs clean
 
 all: seq layout main
 
 -include make/seq.mk
+-include make/model.mk
 
 # Run a short transistor conversion of the loop at one corner
 main: layout
@@ -55,6 +56,20 @@ replay:
 CROSSINGS_JOBS ?= 3
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
+
+# Run the sndr bench at eight input phases and the model on the same records, outside CI
+PHASES_OUT ?= build/sndr_phases
+PHASES_JOBS ?= 4
+sndr-phases: layout
+	mkdir -p $(PHASES_OUT)
+	git describe --always --dirty > $(PHASES_OUT)/commit.txt
+	signoff sim $(CONFIG) sndr --corner tt --at vin_phase=0,45,90,135,180,225,270,315 --samples 0 -j $(PHASES_JOBS) \
+	  --out $(PHASES_OUT)/run
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(PHASES_OUT)/model
+	$(PYTHON) -m model.sim build --folder $(PHASES_OUT)/model_build
+	$(PYTHON) scripts/sndr_phases.py --run $(PHASES_OUT)/run --model-run $(PHASES_OUT)/model \
+	  --binary $(PHASES_OUT)/model_build/obj_dir/ennead_model_tb --folder $(PHASES_OUT)/records \
+	  --commit $(PHASES_OUT)/commit.txt --out doc/sndr_phases.rst
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
