@@ -2,6 +2,7 @@ OTA1 loop gain, DC gain and swing in its integrator
 .include cells/bias.spice
 .include cells/ota1.spice
 .include cells/int1.spice
+.include cells/int2.spice
 
 * The differential loop is opened at the OTA1 inputs and the common-mode loop
 * between the sense resistors and the CMFB pair, each with a Middlebrook double
@@ -23,16 +24,16 @@ XMib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=
 * common-mode level of the loads and the DAC
 Vload vload 0 {vdd/2}
 
-* trim code 6, reset released
-Vhigh trim_high 0 {vdd}
-Rt0 t0 0 1k
-Rt1 t1 trim_high 1k
-Rt2 t2 trim_high 1k
-Rt3 t3 0 1k
+* trim pins and RC replicas
+.param t1_code = 0
+.param t2_code = 0
+.include benches/trim.inc
+
+* reset released
 Rrst rst 0 1k
 
 * integrator network
-xrc vip vin dp dn outp outn sump sumn t0 t1 t2 t3 rst vdd 0 int1_rc
+xrc vip vin dp dn outp outn sump sumn t1_0 t1_1 t1_2 t1_3 rst vdd 0 int1_rc
 
 * DAC ends, swept differentially for the swing
 Vdp dp vload DC 0
@@ -74,37 +75,49 @@ Cwire_outn outn 0 25f
 .control
 set noaskquit
 
+* set the nearest trim codes
+.include benches/trim_code.inc
+echo "rc1_unit = $&rc1_unit"
+echo "rc2_unit = $&rc2_unit"
+
+
 * operating point and supply current
 op
 let raw_iota = -i(vdd)
 print raw_iota
 
+* Keep each plot's name as it is made. The replica reading runs an AC of
+* its own first, so the plots are not ac1 to ac4.
 * differential loop, voltage then current injection
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = 0.5
 ac dec 20 1 10g
+set dm_voltage = $curplot
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = 0.5
 ac dec 20 1 10g
+set dm_current = $curplot
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
 
 * common-mode loop, voltage then current injection
 alter @vbc[acmag] = 1
 ac dec 20 1 10g
+set cm_voltage = $curplot
 alter @vbc[acmag] = 0
 alter @ibc[acmag] = 1
 ac dec 20 1 10g
+set cm_current = $curplot
 alter @ibc[acmag] = 0
 
 * differential loop gain
-setplot ac1
+setplot $dm_voltage
 let vx = v(inp) - v(inn)
 let tv = -(v(sump) - v(sumn)) / vx
 let gain = (v(outp) - v(outn)) / vx
-let iy = ac2.vbp#branch - ac2.vbn#branch
+let iy = {$dm_current}.vbp#branch - {$dm_current}.vbn#branch
 let ti = iy / (1 - iy)
 let tdm = (tv*ti - 1) / (tv + ti + 2)
 let tdm_db = db(tdm)
@@ -126,9 +139,9 @@ echo "ugf_mhz = $&ugf_mhz"
 * can carry a right-half-plane pole from the tail conductance, and its phase
 * then climbs from 0 instead of falling.
 * common-mode loop gain
-setplot ac3
+setplot $cm_voltage
 let tvc = -v(cmsense) / v(cmgate)
-let iyc = ac4.vbc#branch
+let iyc = {$cm_current}.vbc#branch
 let tic = iyc / (1 - iyc)
 let tcm = (tvc*tic - 1) / (tvc + tic + 2)
 let tcm_db = db(tcm)
@@ -154,5 +167,18 @@ if abs(raw_swing_pos) < swing_v
   let swing_v = abs(raw_swing_pos)
 end
 echo "swing_v = $&swing_v"
+
+* Take the largest output on each side at which the incremental gain is
+* still 0 dB or more. Where the gain never falls that far, this is the
+* largest output reached.
+* clipping level
+let linear = ginc ge 0
+let clip_pos = vecmax(vod*linear)
+let clip_neg = -vecmin(vod*linear)
+let clip_v = clip_pos
+if clip_neg < clip_v
+  let clip_v = clip_neg
+end
+echo "clip_v = $&clip_v"
 .endc
 .end

@@ -1,6 +1,7 @@
 OTA2 loop gain and DC gain in its integrator
 .include cells/bias.spice
 .include cells/ota2.spice
+.include cells/int1.spice
 .include cells/int2.spice
 
 * The differential loop is opened at the OTA2 inputs and the common-mode loop
@@ -27,23 +28,27 @@ Vcmstep vcm vcm_bias DC 0 PWL(0 0 50n 0 50.1n 10m)
 * common-mode level of the loads and the first integrator
 Vload vload 0 {vdd/2}
 
-* trim code 6, reset released
-Vhigh trim_high 0 {vdd}
-Rt0 t0 0 1k
-Rt1 t1 trim_high 1k
-Rt2 t2 trim_high 1k
-Rt3 t3 0 1k
+* trim pins and RC replicas
+.param t1_code = 0
+.param t2_code = 0
+.include benches/trim.inc
+
+* reset released
 Rrst rst 0 1k
 
 * integrator network
-xrc inp_rc inn_rc outp outn sump sumn t0 t1 t2 t3 rst vdd 0 int2_rc
+xrc inp_rc inn_rc outp outn sump sumn t2_0 t2_1 t2_2 t2_3 rst vdd 0 int2_rc
 
 * Close the differential loop at DC through buffers and large inductors into
 * the Ri2 inputs, which large capacitors hold at AC ground. The integrator has
 * no DC path of its own. The buffers pass only the differential output, so that
-* Ri2 neither loads the outputs nor feeds their common mode back at DC.
-Efbp fbp vload outp outn 0.5
-Efbn fbn vload outn outp 0.5
+* Ri2 neither loads the outputs nor feeds their common mode back at DC. Vsw
+* offsets the buffers differentially for the DC sweep of the clipping level
+* and is 0 V in every other run.
+Vsw swp vload DC 0
+Eswn swn vload swp vload -1
+Efbp fbp swp outp outn 0.5
+Efbn fbn swn outn outp 0.5
 Lfbp fbp inp_rc 1e9
 Lfbn fbn inn_rc 1e9
 Cacp inp_rc vload 1
@@ -72,37 +77,47 @@ Cwire_outn outn 0 15f
 .control
 set noaskquit
 
+* set the nearest trim codes
+.include benches/trim_code.inc
+
+
 * operating point and supply current
 op
 let raw_idd = -i(vdd)
 print raw_idd
 
+* Keep each plot's name as it is made. The replica reading runs an AC of
+* its own first, so the plots are not ac1 to ac4.
 * differential loop, voltage then current injection
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = 0.5
 ac dec 20 1 10g
+set dm_voltage = $curplot
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = 0.5
 ac dec 20 1 10g
+set dm_current = $curplot
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
 
 * common-mode loop, voltage then current injection
 alter @vbc[acmag] = 1
 ac dec 20 1 10g
+set cm_voltage = $curplot
 alter @vbc[acmag] = 0
 alter @ibc[acmag] = 1
 ac dec 20 1 10g
+set cm_current = $curplot
 alter @ibc[acmag] = 0
 
 * differential loop gain
-setplot ac1
+setplot $dm_voltage
 let vx = v(inp) - v(inn)
 let tv = -(v(sump) - v(sumn)) / vx
 let gain = (v(outp) - v(outn)) / vx
-let iy = ac2.vbp#branch - ac2.vbn#branch
+let iy = {$dm_current}.vbp#branch - {$dm_current}.vbn#branch
 let ti = iy / (1 - iy)
 let tdm = (tv*ti - 1) / (tv + ti + 2)
 let tdm_db = db(tdm)
@@ -124,9 +139,9 @@ echo "ugf_mhz = $&ugf_mhz"
 * carries a right-half-plane pole from the tail conductance, and its phase
 * then climbs from 0 instead of falling.
 * common-mode loop gain
-setplot ac3
+setplot $cm_voltage
 let tvc = -v(cmsense) / v(cmgate)
-let iyc = ac4.vbc#branch
+let iyc = {$cm_current}.vbc#branch
 let tic = iyc / (1 - iyc)
 let tcm = (tvc*tic - 1) / (tvc + tic + 2)
 let tcm_db = db(tcm)
@@ -174,5 +189,22 @@ if cm_error_end < cm_band
 else
   echo "ota2: output common mode still outside 1% at the end of the run"
 end
+
+* Sweep the buffers' offset so that the output runs into its limits, as the
+* DAC sweep of the ota1 bench does. Take the largest output on each side at
+* which the incremental gain is still 0 dB or more.
+* clipping level
+dc vsw -0.9 0.9 0.01
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let ginc = db(deriv(vod)/deriv(vid))
+let linear = ginc ge 0
+let clip_pos = vecmax(vod*linear)
+let clip_neg = -vecmin(vod*linear)
+let clip_v = clip_pos
+if clip_neg < clip_v
+  let clip_v = clip_neg
+end
+echo "clip_v = $&clip_v"
 .endc
 .end

@@ -21,21 +21,19 @@ Rcken cken 0 100
 Rrst rst 0 100
 Venb enb 0 0
 
-* trim code 6
-Vhigh trim_high 0 {vdd}
-Rt10 t1_0 0 1k
-Rt11 t1_1 trim_high 1k
-Rt12 t1_2 trim_high 1k
-Rt13 t1_3 0 1k
-Rt20 t2_0 0 1k
-Rt21 t2_1 trim_high 1k
-Rt22 t2_2 trim_high 1k
-Rt23 t2_3 0 1k
+* trim pins and RC replicas
+.param t1_code = 0
+.param t2_code = 0
+.include benches/trim.inc
 
 xdut vip vin vrefp vrefn iref clk cken rst enb
 + t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 bit vdd 0 loop
 
 .control
+* set the nearest trim codes
+.include benches/trim_code.inc
+
+
 ac dec 20 1k 100meg
 
 * phase of the loop filter from VIP - VIN to QP - QN

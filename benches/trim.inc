@@ -30,6 +30,11 @@ xrep1 rep1_in rep1_out 0 int1_replica
 Vrep2 rep2_in 0 DC {vdd/2} AC 1
 xrep2 rep2_in rep2_out 0 int2_replica
 
+* Set forced_code to a code from 0 to 15 to hold both integrators there in
+* place of the nearest codes, for runs at the ends of the trim range.
+.param forced_code = -1
+.csparam trim_forced = {forced_code}
+
 * trim bank, C = Cnom (trim_fixed + trim_unit code)
 .csparam trim_fixed = 0.78
 .csparam trim_unit = 0.036

@@ -47,6 +47,13 @@ if code2 gt 15
   let code2 = 15
 end
 
+* hold both codes where the run asks for one
+if trim_forced ge 0
+  echo "trim: nearest codes $&code1 and $&code2, both held at code $&trim_forced instead"
+  let code1 = trim_forced
+  let code2 = trim_forced
+end
+
 * print the codes and the RC error left at them
 let rc1_error_pct = (rc1_unit*(trim_fixed + trim_unit*code1) - 1)*100
 let rc2_error_pct = (rc2_unit*(trim_fixed + trim_unit*code2) - 1)*100
