@@ -410,7 +410,7 @@ module ennead_model #(
         if (!(rc1_unit > 0.0 && rc2_unit > 0.0 && ota1_ugf_mhz > 0.0 && ota2_ugf_mhz > 0.0
               && clip1_v > 0.0 && clip2_v > 0.0 && sum_tau_ns > 0.0 && dac_level_fs > 0.0
               && ota1_gain_db > 0.0 && ota2_gain_db > 0.0 && noise_nv_rthz >= 0.0
-              && dac_delay_ns > 0.0 && dac_delay_ns * 1e6 < PERIOD_FS / 2))
+              && dac_delay_ns > 0.0 && dac_delay_ns * 1e6 < PERIOD_FS))
             $fatal(1, "ennead_model: a parameter is out of range");
 
         $display("ennead_model: rc1_unit %.6f, rc2_unit %.6f", rc1_unit, rc2_unit);

@@ -114,8 +114,8 @@ def check_params(params, source):
                 raise FigureError(f"{source}: {name} = {value} is negative")
         elif value <= 0:
             raise FigureError(f"{source}: {name} = {value} must be positive")
-    if params.get("dac_delay_ns", 0.0) >= drs.PERIOD_S * 1e9 / 2:
-        raise FigureError(f"{source}: dac_delay_ns = {params['dac_delay_ns']} is not within half a period")
+    if params.get("dac_delay_ns", 0.0) >= drs.PERIOD_S * 1e9:
+        raise FigureError(f"{source}: dac_delay_ns = {params['dac_delay_ns']} is not within one clock period")
 
 
 def child_cpu_s():

@@ -1,7 +1,6 @@
 # Crossings outside CI
 
 import argparse
-import re
 import subprocess
 import sys
 import time
@@ -9,8 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-RUN_ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted", re.IGNORECASE)
+sys.path.insert(0, str(ROOT))
+
+from meas.figures import parse_figures  # noqa: E402
+
 TRIM_FIGURES = ("t1_code", "rc1_error_pct", "t2_code", "rc2_error_pct")
 TRIM_BENCHES = ("swing", "wake")
 
@@ -55,12 +56,10 @@ def read_figures(folder):
             if log == "run.log":
                 errors.append("no run.log")
             continue
-        for line in path.read_text(errors="replace").splitlines():
-            if RUN_ERROR.search(line):
-                errors.append(f"{log}: {line.strip()}")
-            match = FIGURE.match(line)
-            if match and not match.group(1).startswith("raw_"):
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
+        found, bad = parse_figures(path.read_text(errors="replace"))
+        for name, values in found.items():
+            figures.setdefault(name, []).extend(values)
+        errors += [f"{log}: {line}" for line in bad]
     return figures, errors
 
 
