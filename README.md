@@ -69,9 +69,18 @@ running in power-down, because only the synchroniser and one clock gate see
 it.
 
 Each trim bank is C = Cnom(0.78 + 0.036·code), so it spans 0.78 to 1.32
-of Cnom. A hand calculation from the kit's corner spreads of res_high_po
-and the MIM capacitor puts the RC product between 0.78 and 1.24 of nominal,
-and the nearest code then leaves at most ±2.2% of error. Set each code from
+of Cnom. At the three locked corners the nearest code leaves at most 2.3%
+of RC error (see the trim table under Results). The banks do not yet reach
+the whole RC spread. The first hand estimate put the RC product between
+0.78 and 1.24 of nominal, but it paired each passive corner with the
+temperature that moves it back toward nominal and left out the unit
+capacitor's perimeter. The crossings page (`make crossings` at 7a9331d,
+first integrator's units drawn, schematic) shows more. With fast devices
+at 1.98 V and 85 °C and high poly and MIM, code 0 leaves +8.6% on the
+first integrator and +11.5% on the second. With slow devices at 1.62 V and
+-40 °C and low poly and MIM, code 15 leaves -10.7% and -3.7%. The first
+integrator's RC then spans about 0.68 to 1.39 of nominal. This item stays
+open as trim_range in `signoff/pending`. Set each code from
 your RC calibration. It reads an RC replica of each integrator, four of
 its input resistors in series loading 0.78 Cnom built as the bank is built
 (`int1_replica` and `int2_replica` in `cells/`), and picks the nearest
