@@ -6,7 +6,7 @@ CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
-.PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings sndr-phases test pytest cases signoff plots costs clean
+.PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings sndr-phases trim-ends test pytest cases signoff plots costs clean
 
 all: seq layout main
 
@@ -56,6 +56,12 @@ replay:
 CROSSINGS_JOBS ?= 3
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
+
+# Run the OTA and signs benches at both ends of the trim range at every corner, outside CI
+ENDS_OUT ?= build/trim_ends
+trim-ends: layout
+	signoff sim $(CONFIG) ota1 ota2 signs --corner tt,ss_cold,ff_hot --at forced_code=0,15 --samples 0 -j 2 \
+	  --out $(ENDS_OUT)
 
 # Run the sndr bench at eight input phases and the model on the same records, outside CI
 PHASES_OUT ?= build/sndr_phases

@@ -24,21 +24,40 @@ def analyses(deck):
     return f"{periods}" + (" and " + " and ".join(sweeps) if sweeps else "")
 
 
+def command_analyses(folder):
+    """Describe a command bench's decks: the longest transient, the sweeps, and the command itself."""
+    longest, sweeps = 0, set()
+    for deck in folder.glob("*.sp"):
+        text = analyses(deck)
+        for part in text.split(" and "):
+            if part.isdigit():
+                longest = max(longest, int(part))
+            elif part != "none":
+                sweeps.add(part)
+    parts = ([str(longest)] if longest else []) + sorted(sweeps) + ["a command"]
+    return " and ".join(parts)
+
+
 def collect(folder):
-    """Return {bench: {corner: [seconds]}}, analyses and run spans of every run."""
+    """Return {bench: {corner: [seconds]}}, analyses and run spans of every run.
+
+    A deck's run lasts from its run.sp to its run.log, and a command bench's
+    from its command line to its command.log.
+    """
     seconds = defaultdict(lambda: defaultdict(list))
     periods = {}
     spans = []
-    for deck in sorted(folder.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
+    for start_file in sorted([*folder.glob("*/*/run.sp"), *folder.glob("*/*/command.log.cmd")]):
+        command = start_file.name == "command.log.cmd"
+        log = start_file.with_name("command.log" if command else "run.log")
         if not log.is_file():
-            raise SystemExit(f"run_costs: {deck.parent} has no run.log, so its run did not finish")
-        parts = deck.parent.relative_to(folder).parts
+            raise SystemExit(f"run_costs: {start_file.parent} has no {log.name}, so its run did not finish")
+        parts = start_file.parent.relative_to(folder).parts
         bench, corner = parts[0], parts[1].split("_sample_")[0]
-        start, end = deck.stat().st_mtime, log.stat().st_mtime
+        start, end = start_file.stat().st_mtime, log.stat().st_mtime
         seconds[bench][corner].append(end - start)
         spans.append((bench, start, end))
-        periods[bench] = analyses(deck)
+        periods[bench] = command_analyses(start_file.parent) if command else analyses(start_file)
     if not spans:
         raise SystemExit(f"run_costs: no run under {folder}")
     return seconds, periods, spans
