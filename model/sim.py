@@ -242,9 +242,11 @@ def sweep(binary, params, folder, *, t1_code, t2_code, seed=1, bits=65536, low_d
     Steps of step_db run from low_dbfs up to the stable limit: the sweep stops
     after the first point whose states clip or whose SNDR reads more than
     6 dB under the best so far, or at 0 dBFS. Then steps of fine_db fill 1 dB
-    either side of the best point. Returns the points as (level_dbfs,
-    sndr_db), with NaN for a point whose states clipped, and the peak as
-    (level_dbfs, sndr_db).
+    either side of the best point. Where the first level already clips, the
+    sweep takes every coarse level up to 0 dBFS and the peak is the best
+    clean one, or the best clipped record where none is clean. Returns the points as
+    (level_dbfs, sndr_db), with NaN for a point whose states clipped, and
+    the peak as (level_dbfs, sndr_db).
     """
     folder = Path(folder)
     tone = drs.coherent_tone(tone_hz, bits)
@@ -280,8 +282,21 @@ def sweep(binary, params, folder, *, t1_code, t2_code, seed=1, bits=65536, low_d
         if not stable or value < best - 6.0:
             break
         level += step_db
+    # Step on to 0 dBFS where the first level clips
+    # The peak is then the best clean level above it, or the best clipped
+    # record where none is clean, so that a row on the peak fails on its
+    # value rather than on a missing one.
     if best_level is None:
-        raise ModelError(f"no stable point from {low_dbfs:.2f} dBFS")
+        print(f"model: a state clips at {low_dbfs:.2f} dBFS, so every level up to 0 dBFS is taken", flush=True)
+        for level in np.arange(low_dbfs, 1e-9, step_db):
+            measure(level)
+        points = [(key, value if stable else float("nan")) for key, (value, stable) in sorted(measured.items())]
+        clean = [(key, value) for key, value in points if not np.isnan(value)]
+        if clean:
+            return points, max(clean, key=lambda point: point[1])
+        print("model: a state clips at every level, so the peak is the best clipped record", flush=True)
+        level, (value, _) = max(measured.items(), key=lambda item: item[1][0])
+        return points, (level, value)
 
     # Fine steps either side of the best point
     for offset in np.arange(-1.0, 1.0 + 1e-9, fine_db):

@@ -1,4 +1,4 @@
-"""Model sweep and transfer plots"""
+# Model sweep and transfer plots
 
 import argparse
 import sys

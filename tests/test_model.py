@@ -189,3 +189,31 @@ def test_trace_follows_the_record(binary, design, tmp_path):
     integral = amplitude * (np.cos(omega * RELEASE_S) - np.cos(omega * time_s)) / omega
     expected = (integral + drs.FULL_SCALE_V * (time_s - RELEASE_S)) / (drs.PERIOD_S / design.a1)
     assert trace[0, 3] == pytest.approx(expected, rel=1e-7)
+
+
+def test_late_dac_still_gives_a_peak(binary, tmp_path):
+    print("sweeping 8192-bit records with the DAC edge 104 ns after the clock, where the first level clips")
+    params = {"dac_delay_ns": 104.0, "clip1_v": 1.7, "clip2_v": 1.7}
+    points, (level, peak) = sim.sweep(binary, params, tmp_path / "late", t1_code=6, t2_code=6, bits=8192,
+                                      low_dbfs=-20.0, step_db=4.0)
+    print(f"  peak {peak:.2f} dB at {level:.2f} dBFS over {len(points)} levels")
+    assert np.isnan(points[0][1]) and len(points) == 6
+    assert peak == max(value for _, value in points if np.isfinite(value))
+    assert peak < 74.0
+
+    print("sweeping with a clip level that every record reaches")
+    points, (level, peak) = sim.sweep(binary, {"clip1_v": 0.05}, tmp_path / "clipped", t1_code=6, t2_code=6,
+                                      bits=8192, low_dbfs=-20.0, step_db=4.0)
+    print(f"  peak {peak:.2f} dB at {level:.2f} dBFS, every level clipped")
+    assert all(np.isnan(value) for _, value in points)
+    assert np.isfinite(peak) and peak < 74.0
+
+
+def test_sweep_peak_is_the_best_clean_level(binary, tmp_path):
+    print("sweeping 8192-bit records of the ideal set in 4 dB steps")
+    points, (level, peak) = sim.sweep(binary, {}, tmp_path, t1_code=6, t2_code=6, bits=8192, low_dbfs=-20.0,
+                                      step_db=4.0, fine_db=1.0)
+    clean = [value for _, value in points if np.isfinite(value)]
+    print(f"  peak {peak:.2f} dB at {level:.2f} dBFS, {len(clean)} of {len(points)} levels clean")
+    assert peak == max(clean)
+    assert peak > 74.0
