@@ -408,6 +408,50 @@ Scaling model against the transistor loop at tt
    model.replay``). All transistor figures are schematic, and the others
    are model.
 
+First-integrator noise over its budget
+   The plan budgets 120 nV/√Hz at the first integrator's input. The model
+   bench's .noise of the first integrator, with its input resistors, DAC
+   resistors and closed DAC switches, reads 140.8, 131.5 and 145.4 nV/√Hz
+   at tt, ss_cold and ff_hot, averaged from 10 Hz to 20 kHz (the model
+   bench in ``make sweep`` at bfc8c67, first integrator extracted, an
+   estimate from .noise). At 20 kHz the density is 92 nV/√Hz at tt, so
+   OTA1's flicker noise sets most of the average. The model adds the
+   average as white noise and reads a peak SNDR of 79.8 to 80.6 dB over
+   262144 bits against its 82.5 dB without noise, which leaves 5.8 dB over
+   the specification's 74 dB at the worst corner. The circuit is unchanged.
+   A wider or longer OTA1 input pair would lower the flicker noise, and
+   would cost the first integrator's layout and the OTA's margin, so it
+   waits until the noise itself limits a row.
+
+Short records hang on the input's smallest detail
+   With the ideal parameters the real-number model and the scaling script
+   agree bit for bit on an 8192-bit record once the model samples the sine
+   at 64 points a period. At 8 points a period the input differs from the
+   exact sine by about 10 nV, the two bit streams part after about 1400
+   bits, and their SNDRs differ by up to 1.8 dB over the start phases
+   tried (model, ``model.sim record`` with the ideal parameters on the
+   model that 19b2922 committed). The loop is chaotic, so one short record
+   is no sound figure for a row. The binding SNDR row stands on the model's
+   65536-bit records, and the transistor records at eight phases are kept
+   on the page SNDR over input phases.
+
+Model refused a late DAC edge
+   The first cut of the model refused a DAC delay of half a clock period
+   or more, and its sweep gave no figure when the first level already
+   clipped a state. The planted fault that swaps the retiming flop's clock
+   lines puts the DAC edge 104, 108 and 102 ns after the rising clock edge
+   at tt, ss_cold and ff_hot. The delay check was found by reading it before
+   the fault first ran. With it relaxed, the fault's runs at tt and ss_cold
+   clipped at -20 dBFS, the bench gave no figure, and the faults check in
+   the CI run at bfc8c67 failed, because a missing figure is not a missed
+   row. The model's retiming takes any delay shorter than one period, so
+   the check now refuses only longer ones. Where the first level clips, the
+   sweep now takes every level up to 0 dBFS and reports the best clean one,
+   or the best clipped record where none is clean. With the fault the model
+   bench reads a peak of 64.6, 64.8 and 65.8 dB, and model_agree 13.6,
+   26.1 and 32.9% (``signoff sim`` of the model bench on a patched copy of
+   7b218d1).
+
 Simulation
 ----------
 

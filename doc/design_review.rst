@@ -14,7 +14,9 @@ Rows R1 to R7 and C1 to C2 come from the review of the plan. Rows R8, R10
 and R12 come from the review of the first cut. Rows R14 to R17 and R19 come
 from a later reading of the verification plan against CI's limit of 120
 minutes, after a run that passed it had landed nothing. Rows R9, R11, R18,
-R20 and R21 come with the corner and layout work. R13, the power bench's
+R20 and R21 come with the corner and layout work. Rows R22 and R24 come from a
+review of the drawn first integrator, and R23 and R25 from the same review
+wait for the wider trim banks. R13, the power bench's
 cost, has no line of its own, since R14 carries its fix.
 
 .. list-table::
@@ -130,13 +132,17 @@ cost, has no line of its own, since R14 carries its fix.
        input and bit sequence are replayed through the model's
        first-integrator equation, and the closed-loop spread is printed
        beside it.
-     - ``make replay`` at tt reads 0.546 V against the transistors'
-       0.549 V (-0.61%), with the DAC level of 1.0076 of full scale that
-       the replay bench records. drs.py's unit DAC level reads 26% high,
-       so model_agree needs the DAC level per corner. The closed loop
-       spans 0.491 to 0.613 V over 32 phases (run at ba6680f, schematic
-       and model). model_agree at every corner waits for the model and
-       stays pending.
+     - The model bench replays the transistor ``loop`` on the swing bench's
+       stimulus through the model's first-integrator equation, with tau1
+       at the code, OTA1's gain and pole and the DAC's delay and level
+       from the block runs. model_agree reads 2.20, 0.11 and 0.50% at tt,
+       ss_cold and ff_hot, against 10%, with the replayed state 5.0 to
+       8.0 mV rms from the transistors' over the window. The model's own
+       closed loop on the same stimulus reads 0.534, 0.513 and 0.516 V
+       against the transistors' 0.531, 0.500 and 0.527 V (printed, not
+       judged). A test holds the replay's equation to the SystemVerilog
+       model within 5.8 µV over 544 DAC edges. Met (model bench in ``make
+       sweep`` at bfc8c67, first integrator extracted, and model).
    * - R9
      - The ota1 bench opens the differential loop at the summing nodes and
        the common-mode loop between CMSENSE and CMGATE. A flat extraction
@@ -327,3 +333,36 @@ cost, has no line of its own, since R14 carries its fix.
        integrator and its state peaked at 0.544 V (at 57606fe). The
        shortfall stays open as trim_range on the pending list, since no
        SNDR run covers the crossings.
+   * - R22
+     - The ota1, ota2 and signs benches held trim code 6 at every corner,
+       while ff_hot converts at codes 14 and 12 and ss_cold at 1 and 0 or
+       1. The open banks hang their wiring on the outputs, so the code
+       moves the margins, and the rows were judged at a code no corner
+       uses.
+     - The check reads a wrong figure
+     - The three benches read the RC replicas and set the nearest codes as
+       the converting benches do, and print them. ``make trim-ends`` runs
+       them with both codes held at 0 and at 15 at every corner.
+     - At the nearest codes (6 and 5, 1 and 1, 14 and 12) ota1_pm reads
+       71.6°, 69.5° and 63.6° and ota2_pm 73.2°, 83.9° and 64.1° at tt,
+       ss_cold and ff_hot, and every row on the three benches is met (CI
+       run, README). At codes 0 and 15 every margin holds, the lowest
+       being OTA1's 63.6° at ff_hot at code 15. The loop-filter zero reads
+       959 kHz at ff_hot at code 0, over its 900 kHz limit, where the code
+       leaves 40% of RC error and no calibration picks it (``make
+       trim-ends`` at 7570287, page OTA margins at the ends of the trim
+       range). Met at the corners' codes.
+   * - R24
+     - At tt the extracted loop read 76.75, 81.28, 79.01 and 82.61 dB over
+       four input phases, a 6 dB spread against the 2.75 dB by which the
+       one CI record clears 74 dB.
+     - Degrades the margin of sndr_tran
+     - The locked transistor rows stay as they are. The binding SNDR row
+       stands on the model's 65536-bit records at every corner, and
+       ``make sndr-phases`` records the transistor records at eight phases
+       beside the model on the same eight records.
+     - The model's peak SNDR reads 80.10, 81.08 and 80.88 dB at tt,
+       ss_cold and ff_hot over 65536 bits (model bench in ``make sweep`` at
+       bfc8c67, model with block parameters from the extracted first
+       integrator), and 79.77, 80.58 and 80.07 dB over 262144 bits. The
+       eight phases are on the page SNDR over input phases. Met.

@@ -15,27 +15,12 @@ import numpy as np
 from meas.bitstream import BitstreamError, read_wrdata
 from meas.edges import dac_delays
 from meas.figures import RUN_ERROR, FigureError, figure, parse_figures, write_figures
-from model import drs, replay
+from model import drs, replay, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # Model parameters and their units, in the order printed
-PARAMETERS = {
-    "rc1_unit": "1",
-    "rc2_unit": "1",
-    "t1_code": "1",
-    "t2_code": "1",
-    "ota1_gain_db": "dB",
-    "ota2_gain_db": "dB",
-    "ota1_ugf_mhz": "MHz",
-    "ota2_ugf_mhz": "MHz",
-    "clip1_v": "V",
-    "clip2_v": "V",
-    "sum_tau_ns": "ns",
-    "dac_delay_ns": "ns",
-    "dac_level_fs": "1",
-    "noise_nv_rthz": "nV/sqrt(Hz)",
-}
+PARAMETERS = sim.UNITS
 
 # Swing bench's stimulus, for the closed-loop model beside the replay
 SWING_AMPLITUDE_FS = 0.70795
@@ -348,8 +333,6 @@ def replay_error(corner, parameters, tau1_nominal_s, design):
 
 def model_runs(corner, parameters):
     """Build the real-number model, run it on the swing stimulus closed loop, then sweep its amplitude."""
-    from model import sim
-
     codes = {"t1_code": int(parameters["t1_code"]), "t2_code": int(parameters["t2_code"])}
     folder = corner.folder / "model"
     try:

@@ -61,14 +61,16 @@ def main(argv=None):
     parser.add_argument("--folder", required=True, help="folder for the model's records")
     parser.add_argument("--out", required=True, help="page to write")
     parser.add_argument("--commit", required=True, help="file naming the commit at which the runs started")
+    parser.add_argument("--model-commit", help="file naming the commit of the model bench's run, when it differs")
     parser.add_argument("--command", default="make sndr-phases", help="command named on the page")
     args = parser.parse_args(argv)
 
     try:
         # Read the commit of the runs and the model bench's parameters at tt
         started_at = Path(args.commit).read_text().strip()
-        if not started_at:
-            raise FigureError(f"{args.commit} names no commit")
+        model_at = Path(args.model_commit).read_text().strip() if args.model_commit else started_at
+        if not started_at or not model_at:
+            raise FigureError("a commit file names no commit")
         params_path = Path(args.model_run) / "spec" / "model" / CORNER / "model_params.txt"
         print(f"sndr-phases: reading {params_path}", flush=True)
         params = sim.read_params(params_path)
@@ -129,7 +131,7 @@ transistor records are ``signoff sim signoff/ennead.toml sndr --corner tt
 --at vin_phase=0,45,90,135,180,225,270,315 --samples 0`` in
 ``{args.run}`` (extracted first integrator, nominal sample). The model's
 parameters come from ``signoff sim signoff/ennead.toml model --corner tt
---samples 0`` in ``{args.model_run}``.
+--samples 0`` at commit {model_at} in ``{args.model_run}``.
 """
     Path(args.out).write_text(page)
     print(f"sndr-phases: transistors {summary(transistors)}")
