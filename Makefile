@@ -74,7 +74,7 @@ sndr-phases: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(PHASES_OUT)/model
 	$(PYTHON) -m model.sim build --folder $(PHASES_OUT)/model_build
 	$(PYTHON) scripts/sndr_phases.py --run $(PHASES_OUT)/run --model-run $(PHASES_OUT)/model \
-	  --binary $(PHASES_OUT)/model_build/obj_dir/ennead_model_tb --folder $(PHASES_OUT)/records \
+	  --binary $(PHASES_OUT)/model_build/build/obj_dir/ennead_model_tb --folder $(PHASES_OUT)/records \
 	  --commit $(PHASES_OUT)/commit.txt --out doc/sndr_phases.rst
 
 # Run the unit tests, then the whole sign-off on every configuration

@@ -126,12 +126,13 @@ model reads {summary(quiet)} without noise and {summary(noisy)} with it.
 Runs
 ----
 
-The figures come from ``{args.command}`` at commit {started_at}. The
-transistor records are ``signoff sim signoff/ennead.toml sndr --corner tt
---at vin_phase=0,45,90,135,180,225,270,315 --samples 0`` in
-``{args.run}`` (extracted first integrator, nominal sample). The model's
-parameters come from ``signoff sim signoff/ennead.toml model --corner tt
---samples 0`` at commit {model_at} in ``{args.model_run}``.
+``{args.command}`` runs both halves. The transistor records come from
+``signoff sim signoff/ennead.toml sndr --corner tt --at
+vin_phase=0,45,90,135,180,225,270,315 --samples 0`` at commit {started_at}
+in ``{args.run}`` (extracted first integrator, nominal sample). The
+model's parameters come from ``signoff sim signoff/ennead.toml model
+--corner tt --samples 0`` at commit {model_at} in ``{args.model_run}``,
+and its records from the model with those parameters.
 """
     Path(args.out).write_text(page)
     print(f"sndr-phases: transistors {summary(transistors)}")
