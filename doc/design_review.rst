@@ -288,7 +288,14 @@ cost, has no line of its own, since R14 carries its fix.
        CPU-minutes, 1.68 times the 121.7 CPU-minutes of its sndr runs, and
        ended 3 s after the last of them. The drawn block's DRC, LVS,
        extraction, ota1 bench and planted fault were done in its first
-       two minutes. Met.
+       two minutes. With the model the budget is 2.1 times the sndr runs
+       in under 95 minutes. The model bench costs 267 to 279 s a corner,
+       199 s of it the replay's transistor run, and its planted fault
+       reruns it at every corner, 286 s of wall time after the benches
+       together with the OTA2 fault. The clean-clone ``.ci/run`` at
+       310792b took 58.8 minutes and 283.7 CPU-minutes, 1.83 times the
+       154.7 CPU-minutes of its sndr runs, and ended 7.1 minutes after the
+       last of them. Met.
    * - R19
      - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
        of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run
@@ -345,8 +352,9 @@ cost, has no line of its own, since R14 carries its fix.
        them with both codes held at 0 and at 15 at every corner.
      - At the nearest codes (6 and 5, 1 and 1, 14 and 12) ota1_pm reads
        71.6°, 69.5° and 63.6° and ota2_pm 73.2°, 83.9° and 64.1° at tt,
-       ss_cold and ff_hot, and every row on the three benches is met (CI
-       run, README). At codes 0 and 15 every margin holds, the lowest
+       ss_cold and ff_hot, and every row on the three benches is met
+       (clean-clone CI run at 310792b, extracted first integrator where
+       the bench holds it). At codes 0 and 15 every margin holds, the lowest
        being OTA1's 63.6° at ff_hot at code 15. The loop-filter zero reads
        959 kHz at ff_hot at code 0, over its 900 kHz limit, where the code
        leaves 40% of RC error and no calibration picks it (``make

@@ -328,5 +328,6 @@ The parameters, the agreement and the 65536-bit peaks above come from the
 model bench in ``make sweep transfer`` at commit bfc8c67 (``signoff sim
 signoff/ennead.toml model --corner C --samples 0`` for each corner, the
 first integrator extracted). The 262144-bit sweep and the transfer come
-from the same command, on the model. The figures of the model bench in the
-clean-clone CI run are in the README's results table.
+from the same command, on the model. The model bench gave the same
+parameters, peaks and agreement in the clean-clone CI run at 310792b, whose
+figures the README's results table holds.

@@ -88,6 +88,5 @@ The rows at codes 0 and 15 come from ``make trim-ends`` (``signoff sim
 signoff/ennead.toml ota1 ota2 signs --corner tt,ss_cold,ff_hot --at
 forced_code=0,15 --samples 0``) at commit 7570287 with the target that
 bfc8c67 adds, nominal sample. The rows at the nearest codes come from the
-same benches without forced_code (``signoff sim`` at 3ae48f8's benches,
-nominal sample). Both are extracted where the bench holds the first
+clean-clone CI run at 310792b (the README's results table). Both are extracted where the bench holds the first
 integrator, and schematic elsewhere.

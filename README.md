@@ -24,6 +24,16 @@ scales the first state to 0.8 Vmax and the second to Vmax, with Vmax =
 0.80 V, and every resistor, capacitor and trim unit in `cells/` comes from
 its output. `make drs` prints it, and a test holds the cells to it.
 
+The real-number model `model/ennead_model.sv` is a SystemVerilog view of
+the whole macro, with the sequencer's RTL inside. It writes the loop in
+state space, and the model bench takes every parameter (each integrator's
+RC at its trim code, each OTA's gain and unity-gain frequency, the clipping
+levels, the sum-node pole, the DAC's delay and level and an input-referred
+noise estimate from .noise) from block runs at the same corner. The
+specification's binding SNDR row stands on this model's long records. See
+the page Real-number model (`doc/model.rst`) for its equations, its ports
+and how to use it in your own testbench.
+
 ## Block diagram
 
 ```
@@ -100,18 +110,23 @@ layout). Every bench that holds them simulates Magic's extraction
 of both, and every other block its schematic with estimated wire loads.
 The column "Netlist" says which. "int1 extracted" marks a row whose bench
 holds the extracted leaves, and "schematic" a row whose bench holds no part
-of the first integrator. signoff's own table labels every row of
-`signoff/ennead.toml` "on the schematic", but the run folders show the
+of the first integrator. "model" marks a row of the real-number model,
+whose parameters the model bench measured in the same run on the blocks,
+with the first integrator extracted. signoff's own table labels every row
+of `signoff/ennead.toml` "on the schematic", but the run folders show the
 extracted leaves in every run of the ota1, signs, swing, density, sndr,
-wake and power benches. Each converting bench runs at the nearest trim
-codes that it reads from the RC replicas. No figure comes from the
-real-number model, which is not built yet. Rows not yet met, and parts not
-yet built, are listed in `signoff/pending` with their reasons, and the CI
-run prints that list.
+wake, power and model benches (`provenance_label` in `signoff/pending`).
+Each converting bench, and the ota1, ota2 and signs benches, run at the
+nearest trim codes that they read from the RC replicas. Rows not yet met,
+and parts not yet built, are listed in `signoff/pending` with their
+reasons, and the CI run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-e8c6011, and the runs at 4d1f07d and 7a9331d gave the same figures. Rows with mismatch show the range over five fixed-seed samples.
+310792b. The clean-clone run at bfc8c67 gave the same figures, and every
+transistor figure but those of the ota1, ota2 and signs benches is the same
+as in the runs at e8c6011, 4d1f07d and 7a9331d, before the model. Rows with
+mismatch show the range over five fixed-seed samples.
 The density row comes from `loop` driven on the sequencer's schedule, and
 the wake, iactive and ipd rows from the whole macro.
 
@@ -122,15 +137,17 @@ the wake, iactive and ipd rows from the whole macro.
 | int2_peak: second-integrator peak (V) | at most 0.80 | 0.20 to 0.40 | 0.23 to 0.38 | 0.21 to 0.30 | int1 extracted | met |
 | density: ones density at 0.4 of full scale, 256 bits from edge 44 | 0.68 to 0.72 | 0.695 to 0.699 | 0.695 to 0.699 | 0.695 to 0.699 | int1 extracted | met |
 | ota1_gain: OTA1 DC gain in its integrator (dB) | at least 60 | 70.3 | 71.1 | 68.3 | int1 extracted | met |
-| ota1_pm: OTA1 phase margin (deg) | at least 55 | 71.6 | 67.5 | 64.5 | int1 extracted | met |
+| ota1_pm: OTA1 phase margin (deg) | at least 55 | 71.6 | 69.5 | 63.6 | int1 extracted | met |
 | ota1_cm_pm: OTA1 common-mode loop phase margin (deg) | at least 45 | 84.1 | 92.5 | 76.3 | int1 extracted | met |
 | vmax: OTA1 linear swing (V) | at least 0.80 | | 1.21 | | int1 extracted | met |
-| ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.1 | 83.3 | 65.1 | schematic | met |
-| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.1 | schematic | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
+| ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.2 | 83.9 | 64.1 | schematic | met |
+| ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.0 | schematic | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
 | wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | int1 extracted | met |
 | ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | int1 extracted | met |
 | iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | int1 extracted | met |
-| sndr_model, model_agree | | | | | | model not built, pending |
+| sndr_model: peak SNDR in 20 kHz over an amplitude sweep, 65536 bits a point, noise on (dB) | at least 74 | 80.10 | 81.08 | 80.88 | model | met |
+| sndr_model_stretch: the same, stretch row (dB) | at least 80 | 80.10 | 81.08 | 80.88 | model | met |
+| model_agree: model's first-state peak on the transistors' replayed bits against theirs (%) | at most 10 | 2.20 | 0.11 | 0.50 | model and int1 extracted | met |
 
 The project adds rows of its own for the cases found in review.
 
@@ -139,9 +156,9 @@ The project adds rows of its own for the cases found in review.
 | dout_density: ones density of DOUT, 32 bits after READY, 0.4 of full scale | 0.6 to 0.8 | 0.719 | 0.688 | 0.719 | int1 extracted |
 | dout_errors: bits after READY where DOUT differs from BIT | at most 0 | 0 | 0 | 0 | int1 extracted |
 | vcm_settle: VCM settled to 1 mV after EN_B falls (µs) | at most 2.34 | 1.20 | 1.43 | 0.99 | int1 extracted |
-| signs_zero: loop-filter zero (kHz) | 300 to 900 | 578 | 475 | 728 | int1 extracted |
-| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -109.6 | -108.6 | -110.5 | int1 extracted |
-| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 33.5 | 50.4 | 27.5 | int1 extracted |
+| signs_zero: loop-filter zero (kHz) | 300 to 900 | 602 | 591 | 589 | int1 extracted |
+| signs_phase: loop-filter phase at 5 MHz (deg) | -150 to -60 | -109.8 | -110.1 | -109.1 | int1 extracted |
+| ota1_ugf: OTA1 loop unity-gain frequency (MHz) | at least 25 | 33.5 | 49.3 | 27.7 | int1 extracted |
 | ota2_cm_overshoot: OTA2 output common mode after a 10 mV reference step (%) | at most 23 | 12.4 | 14.3 | 10.7 | schematic |
 | sum_pole: sum-node time constant with the resistors' sidewall (ns) | at most 2.1 | 1.49 | 1.81 | 1.18 | schematic |
 | dac_edge_spread: DAC edge spread against CLK (ps) | at most 20 | 2.7 | 4.5 | 1.5 | int1 extracted |
@@ -151,9 +168,12 @@ The project adds rows of its own for the cases found in review.
 
 The configuration `signoff/int1.toml` judges the drawn leaves on their
 own. In the same CI run it passed with zero DRC errors in KLayout's and
-Magic's rules, an LVS match for both leaves, ota1_pm at 71.6°, 67.5° and
-64.5° at tt, ss_cold and ff_hot on the extraction, and its planted layout
-fault caught by LVS. The configuration `signoff/kept_crossings.toml` passed
+Magic's rules, an LVS match for both leaves, ota1_pm at 71.6°, 69.5° and
+63.6° at tt, ss_cold and ff_hot on the extraction at the nearest trim
+codes, and its planted layout fault caught by LVS. The two planted faults
+of `signoff/ennead.toml` were caught too. OTA2's Miller capacitors crossed
+fail ota2_pm, and the retiming flop's clock lines swapped in the comparator
+put the DAC edge half a period late and fail sndr_model. The configuration `signoff/kept_crossings.toml` passed
 too, with comp_td at 7.34 ns for fast devices at 1.98 V and 85 °C with
 high poly and MIM (the same figure as the Crossings page, schematic).
 
@@ -180,6 +200,29 @@ The power bench prints the share of the running clock as well. With CLK
 stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
 so the clock accounts for 0.18 and 0.28 µA of the totals above.
 
+The model bench measured these parameters in the same run. The page
+Real-number model explains each, and the page SNDR over input phases
+compares the transistor record with the model's at eight input phases.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim codes | 6 and 5 | 1 and 1 | 14 and 12 |
+| OTA1, OTA2 gain (dB) | 70.3, 62.7 | 71.1, 63.9 | 68.3, 60.1 |
+| OTA1, OTA2 unity gain (MHz) | 33.5, 23.3 | 49.3, 23.0 | 27.7, 24.3 |
+| Clipping level of each state (V) | 1.74, 1.69 | 1.56, 1.51 | 1.80, 1.75 |
+| Sum-node pole (ns) | 1.49 | 1.81 | 1.18 |
+| DAC edge after CLK (ns), DAC level (of full scale) | 6.04, 1.0076 | 7.56, 1.0074 | 5.02, 1.0077 |
+| Input-referred noise, 10 Hz to 20 kHz, an estimate from .noise (nV/√Hz) | 140.8 | 131.5 | 145.4 |
+
+The noise estimate lies above the plan's budget of 120 nV/√Hz, mostly
+through OTA1's flicker noise (design notes, "First-integrator noise over
+its budget"), and still leaves the model's peak 6 dB over the
+specification's 74 dB. `make sweep` reads 79.8, 80.6 and 80.1 dB with
+262144-bit records, and about 86 dB of dynamic range at every corner
+(model, at bfc8c67). Over eight input phases at tt the transistor record
+reads 76.75 to 82.61 dB (median 80.0) and the model without noise 75.96 to
+84.54 dB (median 80.4) on the same records (`make sndr-phases`).
+
 The spectrum below is the tt record of the same run, drawn by `make plots`
 (scripts/plot_spectrum.py) from the bitstream that the sndr bench wrote.
 
@@ -202,7 +245,11 @@ a sound loop, so the sndr bench keeps 8192 bits.
 | `make test` | The test command. Runs pytest, draws the layout, then `signoff run` whole on every configuration in `signoff/`, the small ones on one core each beside `signoff/ennead.toml` |
 | `make drs` | Prints the dynamic range scaling and every component value |
 | `make crossings` | Runs each block's shortest bench at four crossings outside CI and writes `doc/crossings.rst` |
-| `make replay` | Runs the swing stimulus on `loop` at one corner outside CI and replays its input and bits through the scaling model's first integrator |
+| `make replay` | Runs the swing stimulus on `loop` at one corner outside CI and replays its input and bits through the model's first-integrator equation |
+| `make sweep` | Runs the model bench at tt, ss_cold and ff_hot, then the model's SNDR against level at each corner with 262144-bit records, outside CI, and draws `doc/model_sweep.png` |
+| `make transfer` | Runs the model bench at the three corners, then the model's DC transfer from -0.9 to 0.9 of full scale, outside CI, and draws `doc/model_transfer.png` |
+| `make sndr-phases` | Runs the sndr bench at tt at eight input phases and the model on the same eight records, outside CI, and writes `doc/sndr_phases.rst` |
+| `make trim-ends` | Runs the ota1, ota2 and signs benches with both trim codes held at 0 and at 15 at every corner, outside CI |
 | `make cases` | Writes the input files in `tests/cases` that the tests read |
 | `make plots` | Draws the tt spectrum of the last signoff run into `doc/` (needs matplotlib) |
 | `make costs` | Prints the run time of every bench of the last signoff run, as in the cost table below |
@@ -216,8 +263,9 @@ CI runs `.ci/run`, which installs the Python packages, checks the tools and
 calls `make test`.
 
 The project needs these tools on the path: ngspice 45, Yosys with
-`read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, a Python 3 with the klayout module (`$PYTHON_EXE` if set),
+`read_slang`, Verilator 5 for the real-number model, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for the
+plots), a Python 3 with the klayout module (`$PYTHON_EXE` if set),
 and `signoff`, the project's sign-off tool. The sign-off of the drawn leaves
 also calls KLayout, Magic and Netgen through `signoff`. The last line of a
 `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -238,8 +286,9 @@ thread per run.
 | wake | ennead | EN to READY, VCM settling, then 32 bits of DOUT after READY at 0.4 of full scale with the active current over those periods |
 | power | three ennead macros | Power-down current with the first stages started at either rail, and with CLK stopped, over edges 30 to 40 |
 | comp | comp and dac | Comparator resolution against input, td, resolve margin and DAC switch resistance |
-| ota1, ota2 | int1 (drawn leaves), int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator, OTA1's swing, and OTA2's output common mode after a 10 mV step of its reference |
-| signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN |
+| ota1, ota2 | int1 (drawn leaves), int2 | Loop gain, phase margin and common-mode margin of each OTA in its integrator at the corner's nearest trim codes, OTA1's swing, each OTA's clipping level, and OTA2's output common mode after a 10 mV step of its reference |
+| signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN at the corner's nearest trim codes |
+| model | blocks, then loop for the replay | A command bench. It measures the model's parameters from the ota1, ota2, sumpole and two small decks, replays the swing stimulus of `loop` through the model's first integrator, and sweeps the model's SNDR against level |
 | sumpole | ffsum and comp | Time constant of the sum node, loaded by the precharging comparator |
 
 The configuration `signoff/kept_crossings.toml` runs the comp bench once more
@@ -258,45 +307,55 @@ loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit e8c6011 on
+The table below comes from the clean-clone `.ci/run` at commit 310792b on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
 each deck's transient, and AC and DC name its sweeps. The AC beside the
-converting benches is the reading of the RC replicas. Every bench but
-comp, ota2 and sumpole holds the extracted first integrator.
+converting benches is the reading of the RC replicas. The model bench is a
+command, and its row gives the longest transient and the sweeps of its
+decks. Every bench but comp, ota2 and sumpole holds the extracted first
+integrator.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 and AC | 2430 | 2498 | 2372 | 121.7 |
-| swing | 15 | 558 and AC | 158 to 167 | 162 to 173 | 160 to 164 | 41.0 |
-| density | 15 | 302 and AC | 84 to 110 | 92 to 103 | 88 to 94 | 23.6 |
-| power | 3 | 41 | 143 | 140 | 155 | 7.3 |
-| wake | 3 | 84 and AC | 123 | 136 | 116 | 6.3 |
-| comp | 3 | 5 and DC | 48 | 58 | 40 | 2.4 |
-| ota1 | 3 | AC and DC | 23 | 21 | 27 | 1.2 |
-| ota2 | 3 | 26 and AC | 0.9 | 0.8 | 1.1 | 0.0 |
-| signs | 3 | AC | 0.6 | 0.6 | 0.6 | 0.0 |
-| sumpole | 3 | AC | 0.2 | 0.3 | 0.3 | 0.0 |
+| sndr | 3 | 8241 and AC | 3090 | 3177 | 3015 | 154.7 |
+| swing | 15 | 558 and AC | 203 to 212 | 205 to 215 | 201 to 210 | 52.1 |
+| density | 15 | 302 and AC | 111 to 156 | 115 to 121 | 109 to 112 | 29.2 |
+| model | 3 | 558 and AC and DC and a command | 267 | 279 | 269 | 13.6 |
+| power | 3 | 41 | 146 | 162 | 177 | 8.1 |
+| wake | 3 | 84 and AC | 162 | 123 | 111 | 6.6 |
+| comp | 3 | 5 and DC | 33 | 41 | 32 | 1.8 |
+| ota1 | 3 | AC and DC | 31 | 27 | 35 | 1.6 |
+| ota2 | 3 | 26 and AC and DC | 4.2 | 4.9 | 4.9 | 0.2 |
+| signs | 3 | AC | 1.2 | 1.2 | 1.2 | 0.1 |
+| sumpole | 3 | AC | 0.3 | 0.3 | 0.3 | 0.0 |
 
-`signoff/int1.toml` and `signoff/kept_crossings.toml` run beside it on one
-core each. In the same run the drawn block's DRC took 16 s, its LVS 17 s
-and its extraction 17 s, its ota1 bench 58, 33 and 55 s at tt, ss_cold
-and ff_hot while every core was busy, and its planted fault 4 s. Both
-configurations were done within the first two minutes.
+Of each model run, the transient of `loop` for the replay took most, and
+the real-number model's build and sweep about 20 s. After the benches,
+signoff reran the model bench at every corner with the comparator fault
+applied and the ota2 bench with the OTA2 fault, 286 s in all, which puts
+about 14 CPU-minutes more on the model bench. `signoff/int1.toml` and
+`signoff/kept_crossings.toml` run beside `signoff/ennead.toml` on one core
+each. In the same run the drawn block's DRC took 17 s, its LVS 19 s and
+its extraction 18 s, its ota1 bench 80, 40 and 81 s at tt, ss_cold and
+ff_hot while every core was busy, and its planted fault 5 s.
 
-The whole `.ci/run` took 42.1 minutes and 204.1 CPU-minutes (user and
+The whole `.ci/run` took 58.8 minutes and 283.7 CPU-minutes (user and
 system time of every process, pytest, synthesis and layout included). The
-three sndr runs start first and take 121.7 CPU-minutes, so the run used
-1.68 times their CPU time. It ended 3 s after the last of them, and every
-other bench was done by minute 18. Nothing else ran on the machine. The
-clean-clone runs at 4d1f07d and 7a9331d gave the same figures in 43.0 and
-43.6 minutes, both at 1.68 times the CPU time of their sndr runs. The run
-at 7a9331d shared the machine's idle cores with other simulations after
-minute 21. At 4d1f07d the two small configurations ran niced, and
-`signoff/kept_crossings.toml` timed out behind the busy cores, so they now
-run at normal priority.
+three sndr runs start first and take 154.7 CPU-minutes, so the run used
+1.83 times their CPU time, against the 2.1 allowed with the model. It
+ended 7.1 minutes after the last of them, 4.8 minutes of that the fault
+reruns, and every other bench was done by minute 23 of the sign-off.
+Nothing else ran on the machine. The same unchanged sndr decks ran 27%
+longer than in the run at e8c6011 (3090 s against 2430 s at tt), so the
+machine ran slower this time. A clean-clone run at bfc8c67, which shared
+the machine with four other transistor runs, gave the same figures in
+72.3 minutes.
 
+With the first integrator extracted and no model, the runs at e8c6011,
+4d1f07d and 7a9331d took 42.1 to 43.6 minutes and 204 to 212
+CPU-minutes, 1.68 times their 121.7 to 126.1 CPU-minutes of sndr runs.
 With the first integrator on the schematic, the runs at fb5ba48, 1d82aed
 and 8d83a24 took 36.7 to 38.2 minutes and 177 to 182 CPU-minutes, 1.68 to
 1.70 times their 104.0 to 108.4 CPU-minutes of sndr runs. The extraction
