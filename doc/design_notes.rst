@@ -414,10 +414,13 @@ First-integrator noise over its budget
    resistors and closed DAC switches, reads 140.8, 131.5 and 145.4 nV/√Hz
    at tt, ss_cold and ff_hot, averaged from 10 Hz to 20 kHz (the model
    bench in ``make sweep`` at bfc8c67, first integrator extracted, an
-   estimate from .noise). At 20 kHz the density is 92 nV/√Hz at tt, so
-   OTA1's flicker noise sets most of the average. The model adds the
-   average as white noise and reads a peak SNDR of 79.8 to 80.6 dB over
-   262144 bits against its 82.5 dB without noise, which leaves 5.8 dB over
+   estimate from .noise). At tt the density falls from 1852 nV/√Hz at
+   10 Hz to 92 nV/√Hz at 20 kHz (the same deck run again with its
+   density printed), so OTA1's flicker noise sets most of the average. The
+   model adds the average as white noise and reads a peak SNDR of 79.8 to
+   80.6 dB over 262144 bits (``make sweep`` at bfc8c67) against 82.5 dB
+   with the ideal parameters and no noise (``python3 -m model.sim sweep
+   --ideal`` at 7e2a2ba, 65536 bits), which leaves 5.8 dB over
    the specification's 74 dB at the worst corner. The circuit is unchanged.
    A wider or longer OTA1 input pair would lower the flicker noise, and
    would cost the first integrator's layout and the OTA's margin, so it

@@ -196,8 +196,10 @@ The noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the bench takes the first
 integrator's .noise with the loop held at its operating point and the DAC
 switches closed, and the model adds it as white noise at the input. The
-figure includes OTA1's flicker noise, which sets most of it. At 20 kHz the
-density is 92 nV/√Hz at tt. The bench runs .noise on ngspice's own sparse
+figure includes OTA1's flicker noise, which sets most of it. At tt the
+density falls from 1852 nV/√Hz at 10 Hz to 92 nV/√Hz at 20 kHz (the tt
+noise deck of ``make sweep`` at bfc8c67, run again with its density
+printed at each frequency, extracted first integrator, an estimate). The bench runs .noise on ngspice's own sparse
 solver and checks that each of the 38 poly resistors of the first
 integrator makes noise. The two dummy resistors, with both ends on one net,
 are left out of that check.
@@ -288,7 +290,8 @@ with longer records, 262144 bits a point, from -80 dBFS in 2 dB steps.
 The SNDR falls by about 1 dB a dB of level down to -80 dBFS, so the dynamic
 range is about 86 dB at every corner. The peak sits within 1 dB of the
 stretch row's 80 dB. The estimated noise sets it, since the loop's own
-quantisation noise reads 82.5 dB at its peak with the ideal parameters.
+quantisation noise reads 82.5 dB at its peak with the ideal parameters
+and no noise (model, ``python3 -m model.sim sweep --ideal`` at 7e2a2ba).
 
 DC transfer
 -----------
