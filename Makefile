@@ -12,6 +12,9 @@ all: seq layout main
 
 -include make/seq.mk
 -include make/model.mk
+-include make/logic.mk
+-include make/flow.mk
+-include make/datasheet.mk
 
 # Run a short transistor conversion of the loop at one corner
 main: layout

@@ -135,8 +135,12 @@ def kit_verilog():
     return files
 
 
-def build(folder):
-    """Compile the model and its testbench with Verilator into folder, and return the binary."""
+def build(folder, *, sources=SOURCES, top=TOP, label="model"):
+    """Compile the model and its testbench with Verilator into folder, and return the binary.
+
+    sources and top name another testbench around the model, and label
+    starts the progress lines.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     verilator = shutil.which("verilator")
@@ -151,20 +155,20 @@ def build(folder):
         "--timescale", "1ns/1ps", "--unroll-count", "1",
         "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2",
         "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-        "--top-module", TOP, "--Mdir", str(folder / "obj_dir"), "-o", TOP,
-        *[str(ROOT / source) for source in SOURCES], *[str(path) for path in kit_verilog()],
+        "--top-module", top, "--Mdir", str(folder / "obj_dir"), "-o", top,
+        *[str(ROOT / source) for source in sources], *[str(path) for path in kit_verilog()],
     ]
     log = folder / "build.log"
-    print(f"model: building with Verilator into {folder}", flush=True)
+    print(f"{label}: building with Verilator into {folder}", flush=True)
     started, cpu = time.monotonic(), child_cpu_s()
     with open(log, "w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     wall, cpu = time.monotonic() - started, child_cpu_s() - cpu
-    binary = folder / "obj_dir" / TOP
+    binary = folder / "obj_dir" / top
     if result.returncode != 0 or not binary.is_file():
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise ModelError(f"Verilator failed with status {result.returncode}, see {log}\n{tail}")
-    print(f"model: built {binary} in {wall:.1f} s, {cpu:.1f} CPU-s", flush=True)
+    print(f"{label}: built {binary} in {wall:.1f} s, {cpu:.1f} CPU-s", flush=True)
     return binary
 
 

@@ -3,7 +3,12 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Write into build/seq/synth unless SEQ_SYNTH_OUT names another folder
 set out build/seq/synth
+if {[info exists ::env(SEQ_SYNTH_OUT)]} {
+    set out $::env(SEQ_SYNTH_OUT)
+}
 file mkdir $out
 
 # Read the kit's cells and the RTL
