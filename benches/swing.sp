@@ -6,6 +6,10 @@ Integrator swing at -3 dBFS
 .param vin_phase = 0
 .include benches/loop_drive.inc
 
+* state record for the swing plot, off in sign-off runs
+.param write_states = 0
+.csparam states_wanted = {write_states}
+
 .control
 * set the nearest trim codes
 .include benches/trim_code.inc
@@ -15,5 +19,11 @@ tran 1n 109u 0 4.8n
 
 * measure both state peaks
 .include benches/state_peaks.inc
+
+* write the four state nodes when asked
+if states_wanted > 0
+  set numdgt=8
+  wrdata states.txt v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+end
 .endc
 .end

@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def read_tables(entries):
     """Return {corner: rows} from CORNER=FILE arguments."""
@@ -74,15 +76,97 @@ def plot_transfer(tables, out, label):
     print(f"plot_model: wrote {out}", flush=True)
 
 
+def peak_level(path):
+    """Return the level and SNDR of a sweep table's best clean point."""
+    rows = np.atleast_2d(np.loadtxt(path))
+    clean = rows[~np.isnan(rows[:, 1])]
+    if clean.size == 0:
+        raise ValueError(f"{path}: no clean point")
+    best = clean[int(np.argmax(clean[:, 1]))]
+    return float(best[0]), float(best[1])
+
+
+def plot_spectrum(arguments):
+    sys.path.insert(0, str(ROOT))
+    from meas.sndr import power_spectrum
+    from model import drs, sim
+
+    # Take the parameters and the level
+    print(f"plot_model: reading {arguments.params}", flush=True)
+    params = sim.read_params(arguments.params)
+    codes = params.pop("t1_code"), params.pop("t2_code")
+    swept = None
+    if arguments.level_dbfs is not None:
+        level = arguments.level_dbfs
+    else:
+        print(f"plot_model: reading {arguments.sweep_table}", flush=True)
+        level, swept = peak_level(arguments.sweep_table)
+
+    # Run one record at that level
+    tone = drs.coherent_tone(sim.SWEEP_TONE_HZ, arguments.bits)
+    print(f"plot_model: {arguments.bits} bits at {level:.2f} dBFS and {tone:.3f} Hz, codes {codes[0]} and {codes[1]}, "
+          f"seed {arguments.seed}", flush=True)
+    result = sim.record(arguments.binary, params, Path(arguments.folder) / f"level_{level:+07.2f}", bits=arguments.bits,
+                        t1_code=codes[0], t2_code=codes[1], amplitude_fs=10 ** (level / 20), tone_hz=tone,
+                        seed=arguments.seed)
+    if sim.clipped(result, params):
+        raise ValueError(f"a state clips at {level:.2f} dBFS")
+    value = sim.record_sndr(result, tone)
+    print(f"plot_model: SNDR {value:.2f} dB in 20 kHz, state peaks {result.int1_peak_v:.3f} and {result.int2_peak_v:.3f} V",
+          flush=True)
+    if swept is not None:
+        print(f"plot_model: the sweep table reads {swept:.2f} dB at that level", flush=True)
+
+    # Scale to dB below a full-scale sine
+    bits = 2.0 * result.bits - 1.0
+    spectrum = power_spectrum(bits)
+    frequency = np.arange(spectrum.size) * drs.CLOCK_HZ / bits.size
+    level_db = 10 * np.log10(spectrum / 0.5 + 1e-30)
+
+    # Draw the spectrum and the band edge
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.semilogx(frequency[1:], level_db[1:], linewidth=0.4)
+    axes.axvline(drs.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlim(drs.CLOCK_HZ / bits.size, drs.CLOCK_HZ / 2)
+    axes.set_ylim(-180, 10)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("dBFS, Hann window")
+    axes.set_title(f"{arguments.label}: {level:.2f} dBFS, {arguments.bits} bits, SNDR {value:.1f} dB in 20 kHz", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments.out)
+    print(f"plot_model: wrote {arguments.out}, {Path(arguments.out).stat().st_size // 1024} kB", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the model's SNDR sweeps or DC transfers")
-    parser.add_argument("kind", choices=("sweep", "transfer"))
-    parser.add_argument("tables", nargs="+", help="CORNER=FILE, a table written by python3 -m model.sim")
+    parser.add_argument("kind", choices=("sweep", "transfer", "spectrum"))
+    parser.add_argument("tables", nargs="*", help="CORNER=FILE, a table written by python3 -m model.sim")
     parser.add_argument("--out", required=True, help="PNG to write")
     parser.add_argument("--label", required=True, help="run named in the title")
-    arguments = parser.parse_args(argv)
+    spectrum = parser.add_argument_group("spectrum", "one record of the model at a sweep's peak level")
+    spectrum.add_argument("--params", help="parameter file written by the model bench")
+    spectrum.add_argument("--binary", help="the model's Verilator binary")
+    spectrum.add_argument("--folder", default="build/model_spectrum", help="folder for the record")
+    spectrum.add_argument("--bits", type=int, default=262144)
+    spectrum.add_argument("--seed", type=int, default=1, help="noise seed")
+    level = spectrum.add_mutually_exclusive_group()
+    level.add_argument("--sweep-table", help="sweep table whose best clean level the record takes")
+    level.add_argument("--level-dbfs", type=float, help="level of the record instead")
+    arguments = parser.parse_intermixed_args(argv)
 
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    if arguments.kind == "spectrum":
+        if not (arguments.params and arguments.binary) or (arguments.sweep_table is None and arguments.level_dbfs is None):
+            parser.error("spectrum needs --params, --binary and --sweep-table or --level-dbfs")
+        try:
+            plot_spectrum(arguments)
+        except Exception as error:
+            print(f"plot_model: error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not arguments.tables:
+        parser.error(f"{arguments.kind} needs CORNER=FILE tables")
     try:
         tables = read_tables(arguments.tables)
     except (OSError, ValueError) as error:
