@@ -1,0 +1,1 @@
+"""Sequencer flow bench"""
