@@ -455,6 +455,21 @@ Model refused a late DAC edge
    26.1 and 32.9% (``signoff sim`` of the model bench on a patched copy of
    7b218d1).
 
+Sequencer
+---------
+
+Routed output pin under met3's minimum area
+   The kit's KLayout deck, run by hand on the routed sequencer of the
+   flow bench (clean-clone CI run at 1b6c6be, routed layout), finds one
+   m3.6 violation at DOUT's pin. The router brings DOUT up on met2 and
+   ends its met3 in a stub of 0.33 by 0.30 µm that overlaps the pin by
+   20 nm, and the stock flow writes the pin's own box on met3's pin
+   purpose only, so the drawn met3 there is under 0.24 µm². The detailed
+   router counts no violation, since it sees the pin as metal. The wire
+   that meets the pin at the macro's top level covers the stub, and the
+   item stays on the pending list as seq_pin_area until that top level is
+   drawn.
+
 Simulation
 ----------
 

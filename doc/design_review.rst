@@ -119,9 +119,14 @@ cost, has no line of its own, since R14 carries its fix.
      - Exposes a blanked bit
      - CK_EN rises in the CLK-low phase before edge 12, so the decisions at
        edges 12 to 43 are the 32 blanked bits and READY rises at edge 44.
-     - The sequencer's RTL follows this schedule. The logic bench that
-       counts 32 decisions before the first bit sampled with READY high is
-       not built yet and is on the pending list.
+     - The logic bench counts the comparator decisions on the model with
+       the sequencer's RTL. At nine phases of EN, after EN dropped at
+       32 points of the wake-up and after CLK stopped in power-down, the
+       decisions fall at edges 12 to 43, 32 of them come before the first
+       bit sampled with READY high, and READY rises 45 to 46 periods after
+       EN. logic_bench reads 0 failed checks of 476 in the testbench and
+       22 in the reset test, and the planted READY_CYCLE of 43 gives 182
+       (clean-clone CI run at 1b6c6be, model with RTL). Met.
    * - R8
      - The first-state peak over 512 bits of one tone from one start is
        chaotic. The scaling script's built loop at -3 dBFS and 10 kHz spans
@@ -295,7 +300,12 @@ cost, has no line of its own, since R14 carries its fix.
        together with the OTA2 fault. The clean-clone ``.ci/run`` at
        310792b took 58.8 minutes and 283.7 CPU-minutes, 1.83 times the
        154.7 CPU-minutes of its sndr runs, and ended 7.1 minutes after the
-       last of them. Met.
+       last of them. With the logic and flow benches and the sequencer's
+       fault the clean-clone ``.ci/run`` at 1b6c6be took 65.4 minutes and
+       283.6 CPU-minutes, 1.81 times the 156.9 CPU-minutes of its sndr
+       runs, and ended 8.4 minutes after the last of them. The three fault
+       reruns share the cores after the benches, so the model bench's third
+       corner waits for the first two, and the reruns took 502 s. Met.
    * - R19
      - A sndr time-out of twice its run, 116 minutes for the 58-minute runs
        of the CI run at 8ab4bda, outlasts CI's own limit. A stalled run

@@ -162,8 +162,9 @@ Results
 -------
 
 The figures below come from the routed layout of the synthesised netlist,
-run by ``make flow-plot FLOW_OUT=build/helper_flow/flow`` on the working
-tree at f39cc2b plus the flow files.
+run by ``make flow-plot`` on the flow files of 883af60. The flow bench in
+the clean-clone CI run at 1b6c6be printed the same slacks, cell count and
+area, and took 67 s of wall time and 67 CPU-s.
 
 .. list-table:: Timing of the routed layout, 5% derate
    :header-rows: 1
@@ -212,8 +213,9 @@ Limits
   ends at the final report.
 - The only layout check in the bench is the detailed router's own count.
   The kit's KLayout deck (sky130A_mr.drc with its front-end and back-end
-  rules, one thread) was run once by hand on 6_final.gds of the run above.
-  It found one violation, m3.6 (met3 area under 0.24 µm²) at DOUT's pin.
+  rules, one thread) was run by hand on 6_final.gds of the run above and
+  of the flow bench in the clean-clone CI run at 1b6c6be. Each time it
+  found one violation, m3.6 (met3 area under 0.24 µm²) at DOUT's pin.
   The flow writes the pin's box on met3's pin purpose only, so the drawn
   met3 of the route ends 0.78 µm short of the die edge. The wire that
   meets the pin at the macro's top level covers it.

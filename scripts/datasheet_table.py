@@ -57,7 +57,7 @@ PROJECT_ROWS = (
 UNITS = {"uA": "µA", "us": "µs", "Ohm": "Ω", "deg": "deg"}
 
 # Sources of the command benches, which simulate no netlist of the loop
-COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL and gates", "flow": "routed layout"}
 DRAWN_LEAVES = ("ota1_core", "int1_rc")
 HEADER = re.compile(r"^\*\s+(\S+?)(,\s*extracted by\s+(.+?))?\s*$")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
@@ -320,9 +320,12 @@ def build_table(spec, config, pending_path, run_name, root=ROOT, partial=False):
         "The column Source names what was simulated: \"extracted\" is Magic's extraction "
         "of the first integrator's leaves with every other block on its schematic, "
         "\"schematic\" holds no part of the first integrator, and \"model\" is the real-number "
-        "model with block parameters that its bench measured in the same run. \"RTL\" is "
-        "the sequencer's logic in simulation, and \"routed layout\" the sequencer after the OpenROAD flow. "
-        "A blank figure is a corner at which the row is not held.", width=76),
+        "model with block parameters that its bench measured in the same run. \"RTL and gates\" is "
+        "the sequencer's RTL inside the model and, for the reset test, its synthesised gate netlist too, "
+        "and \"routed layout\" the sequencer after the OpenROAD flow. "
+        "A blank figure is a corner at which the row is not held. The logic and flow rows hold no "
+        "analog corner, so their one figure stands under tt, and the flow's is the worst of its own "
+        "slow and fast Liberty corners.", width=76),
         "",
         "#### The specification's rows",
         "",

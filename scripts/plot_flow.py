@@ -61,7 +61,7 @@ def main():
     axes.set_axis_off()
     figure.text(0.5, 1 - 0.1 / tall, "Routed sequencer, stock OpenROAD flow on sky130hd, 50 x 50 um die",
                 ha="center", va="top", fontsize=11)
-    figure.text(0.5, 0.1 / tall, f"From 6_final.gds of run {args.run}, {label}", ha="center", va="bottom", fontsize=8)
+    figure.text(0.5, 0.1 / tall, f"Routed layout, {label}", ha="center", va="bottom", fontsize=8)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=100)
     plt.close(figure)

@@ -51,56 +51,14 @@ and how to use it in your own testbench.
 Everything but SEQ forms the cell `loop`. The top cell `ennead` is `loop`
 plus the sequencer, synthesised to sky130_fd_sc_hd cells.
 
-## Pins
+## Datasheet
 
-| Pin | Direction | Function |
-|---|---|---|
-| VIP, VIN | input | Differential input, common mode VDD/2, ±0.6 V differential full scale |
-| VREFP, VREFN | input | DAC references, VDD/2 ± 0.3 V |
-| IREF | input | Reference current, 10 µA into the pin, off in power-down |
-| CLK | input | 5.12 MHz clock |
-| EN | input | Enable, asynchronous, high to convert |
-| T1_0 to T1_3 | input | First-integrator capacitor trim, T1_0 the LSB, code 6 near nominal RC at tt |
-| T2_0 to T2_3 | input | Second-integrator capacitor trim, T2_0 the LSB, code 6 near nominal RC at tt |
-| DOUT | output | Bitstream, valid while READY is high |
-| READY | output | High from the 44th clock edge after the synchronised enable |
-| VDD, VSS | supply | 1.62 V to 1.98 V |
-
-## Operation
-
-When EN rises, a two-flop synchroniser passes it to the sequencer. The bias
-and the VCM divider turn on at once and the integrators stay in reset for 12
-cycles. The comparator clock is enabled in the low phase before the 12th
-edge, so the decisions at edges 12 to 43 are the 32 blanked bits, and READY
-rises at edge 44. DOUT is BIT gated by READY, so your decimator should take
-the bit at each rising CLK edge at which READY was already high. When EN
-falls, every output returns to power-down at once. The clock may keep
-running in power-down, because only the synchroniser and one clock gate see
-it.
-
-Each trim bank is C = Cnom(0.78 + 0.036·code), so it spans 0.78 to 1.32
-of Cnom. At the three locked corners the nearest code leaves at most 2.3%
-of RC error (see the trim table under Results). The banks do not yet reach
-the whole RC spread. The first hand estimate put the RC product between
-0.78 and 1.24 of nominal, but it paired each passive corner with the
-temperature that moves it back toward nominal and left out the unit
-capacitor's perimeter. The crossings page (`make crossings` at 7a9331d,
-first integrator's units drawn, schematic) shows more. With fast devices
-at 1.98 V and 85 °C and high poly and MIM, code 0 leaves +8.6% on the
-first integrator and +11.5% on the second. With slow devices at 1.62 V and
--40 °C and low poly and MIM, code 15 leaves -10.7% and -3.7%. The first
-integrator's RC then spans about 0.68 to 1.39 of nominal. This item stays
-open as trim_range in `signoff/pending`. Set each code from
-your RC calibration. It reads an RC replica of each integrator, four of
-its input resistors in series loading 0.78 Cnom built as the bank is built
-(`int1_replica` and `int2_replica` in `cells/`), and picks the nearest
-code. The first integrator's replica takes 65 of its bank's unit
-capacitors, so that it follows the unit's perimeter over the corners. Every converting testbench does the same in its own deck. It reads
-both replicas with one AC point at its corner and mismatch sample, sets
-T1 and T2 through a 1 kΩ source impedance, and prints t1_code, t2_code and
-the RC error left at each code (rc1_error_pct, rc2_error_pct) before it
-runs. A bench whose replica reading lies outside 0.6 to 1.6 of nominal
-stops without figures.
+The datasheet (`doc/datasheet.md`) is the user guide to the macro. It
+gives the pins, the supplies and references, the wake-up schedule, the
+trim codes and how your RC calibration sets them, the operating
+conditions, and every row with its limit, its figure at each corner, its
+source and the run that made it, with the main plots. The sections below
+give the results and how the project is built and checked.
 
 ## Results
 
@@ -123,12 +81,17 @@ reasons, and the CI run prints that list.
 
 Every figure in the two tables below comes from the `signoff run
 signoff/ennead.toml` that `.ci/run` made on a clean clone at commit
-310792b. The clean-clone run at bfc8c67 gave the same figures, and every
+1b6c6be, which gave SIGNOFF PASS. The clean-clone runs at 310792b and
+bfc8c67 gave the same figures for every row that they held, and every
 transistor figure but those of the ota1, ota2 and signs benches is the same
 as in the runs at e8c6011, 4d1f07d and 7a9331d, before the model. Rows with
 mismatch show the range over five fixed-seed samples.
 The density row comes from `loop` driven on the sequencer's schedule, and
-the wake, iactive and ipd rows from the whole macro.
+the wake, iactive and ipd rows from the whole macro. The logic and flow
+rows hold no analog corner and stand under tt. The flow's slacks are the
+worst of its own slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
+Liberty corners, and the page Sequencer place and route (`doc/flow.rst`)
+gives each.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -144,10 +107,16 @@ the wake, iactive and ipd rows from the whole macro.
 | ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.0 | schematic | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
 | wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | int1 extracted | met |
 | ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | int1 extracted | met |
+| ipd_stretch: the same, stretch row (µA) | at most 0.5 | 0.19 | 0.15 | 0.77 | int1 extracted | missed at ff_hot, gates nothing, on the pending list |
 | iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | int1 extracted | met |
 | sndr_model: peak SNDR in 20 kHz over an amplitude sweep, 65536 bits a point, noise on (dB) | at least 74 | 80.10 | 81.08 | 80.88 | model | met |
 | sndr_model_stretch: the same, stretch row (dB) | at least 80 | 80.10 | 81.08 | 80.88 | model | met |
 | model_agree: model's first-state peak on the transistors' replayed bits against theirs (%) | at most 10 | 2.20 | 0.11 | 0.50 | model and int1 extracted | met |
+| logic_bench: failed checks of the sequencer's self-checking testbench | at most 0 | 0 | | | model with the sequencer's RTL, and the reset test | met |
+| logic_reset: unknown outputs after reset in Icarus | at most 0 | 0 | | | RTL and synthesised gates | met |
+| flow_setup: worst setup slack of the routed sequencer, slow and fast Liberty, 5% derate (ns) | at least 0 | 93.57 | | | routed layout | met |
+| flow_hold: worst hold slack of the routed sequencer, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.151 | | | routed layout | met |
+| flow_route: detailed-route violations of the routed sequencer | at most 0 | 0 | | | routed layout | met |
 
 The project adds rows of its own for the cases found in review.
 
@@ -170,10 +139,13 @@ The configuration `signoff/int1.toml` judges the drawn leaves on their
 own. In the same CI run it passed with zero DRC errors in KLayout's and
 Magic's rules, an LVS match for both leaves, ota1_pm at 71.6°, 69.5° and
 63.6° at tt, ss_cold and ff_hot on the extraction at the nearest trim
-codes, and its planted layout fault caught by LVS. The two planted faults
-of `signoff/ennead.toml` were caught too. OTA2's Miller capacitors crossed
-fail ota2_pm, and the retiming flop's clock lines swapped in the comparator
-put the DAC edge half a period late and fail sndr_model. The configuration `signoff/kept_crossings.toml` passed
+codes, and its planted layout fault caught by LVS. The three planted
+faults of `signoff/ennead.toml` were caught too. OTA2's Miller capacitors
+crossed give ota2_pm of 8.9°, 10.1° and 6.1° at tt, ss_cold and ff_hot
+(schematic). The retiming flop's clock lines swapped in the comparator put
+the DAC edge half a period late, and sndr_model reads 64.6, 64.8 and
+65.8 dB (model). READY_CYCLE written as 43 in the sequencer raises READY a
+cycle early, and the logic bench counts 182 failed checks. The configuration `signoff/kept_crossings.toml` passed
 too, with comp_td at 7.34 ns for fast devices at 1.98 V and 85 °C with
 high poly and MIM (the same figure as the Crossings page, schematic).
 
@@ -258,13 +230,19 @@ a sound loop, so the sndr bench keeps 8192 bits.
 | `make loop-cost` | Times 64 clock periods of `loop` at tt on the leaves' schematic and on their extraction, outside CI |
 | `make int1-rc` | Reads the drawn first integrator's RC at every trim code and corner against its replica, outside CI |
 | `make seq` | Synthesises the sequencer only |
+| `make logic` | Runs the sequencer's self-checking bench on the model and its reset test in Icarus on the RTL and the gate netlist, into `build/logic` |
+| `make flow` | Synthesises the sequencer, then places, routes and times it with the stock OpenROAD flow into `build/flow` (page Sequencer place and route) |
+| `make flow-plot` | Runs `make flow` and draws `doc/seq_layout.png` from the routed layout |
+| `make datasheet RUN=... RUN_NAME=...` | Fills the datasheet's figures table from a signoff run folder (`build/signoff/ennead/spec` after `make test`) |
+| `make datasheet-plots` | Draws the model's spectrum at the peak (after `make sweep`) and the integrator swings at tt into `doc/` |
 
 CI runs `.ci/run`, which installs the Python packages, checks the tools and
 calls `make test`.
 
 The project needs these tools on the path: ngspice 45, Yosys with
-`read_slang`, Verilator 5 for the real-number model, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for the
+`read_slang`, Verilator 5 for the real-number model and the logic bench,
+Icarus Verilog for the reset test, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` for the sequencer's flow, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for the
 plots), a Python 3 with the klayout module (`$PYTHON_EXE` if set),
 and `signoff`, the project's sign-off tool. The sign-off of the drawn leaves
 also calls KLayout, Magic and Netgen through `signoff`. The last line of a
@@ -273,7 +251,7 @@ means that everything that failed is on the pending list.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`. Signals and clocks
+Every bench but model, logic and flow is a plain ngspice deck under `benches/`. Signals and clocks
 come through a real source impedance with 0.5 ns edges, and each block is
 loaded by its next stage. Every simulation runs at reltol = 1e-4, one
 thread per run.
@@ -290,6 +268,8 @@ thread per run.
 | signs | loop | Loop-filter zero and phase from VIP - VIN to QP - QN at the corner's nearest trim codes |
 | model | blocks, then loop for the replay | A command bench. It measures the model's parameters from the ota1, ota2, sumpole and two small decks, replays the swing stimulus of `loop` through the model's first integrator, and sweeps the model's SNDR against level |
 | sumpole | ffsum and comp | Time constant of the sum node, loaded by the precharging comparator |
+| logic | seq, inside the model | A command bench. The self-checking testbench `logic/seq_tb.sv` runs the wake-up at nine EN phases, EN dropped during the wake-up and at 24 seeded random points, CLK stopped in power-down, and the ones density after READY at 0.4 of full scale, on the model with the sequencer's RTL. The reset test `logic/seq_reset_tb.sv` runs in Icarus on the RTL and on the synthesised gate netlist and counts unknown outputs |
+| flow | seq | A command bench. The stock OpenROAD flow places and routes the synthesised netlist, then OpenSTA times it at the slow and fast corners with a 5% derate |
 
 The configuration `signoff/kept_crossings.toml` runs the comp bench once more
 with fast devices at 1.98 V and 85 °C and high poly and MIM, where td came
@@ -307,51 +287,55 @@ loop still shows.
 
 ### Cost
 
-The table below comes from the clean-clone `.ci/run` at commit 310792b on
+The table below comes from the clean-clone `.ci/run` at commit 1b6c6be on
 this machine (8 cores), printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
 each deck's transient, and AC and DC name its sweeps. The AC beside the
-converting benches is the reading of the RC replicas. The model bench is a
-command, and its row gives the longest transient and the sweeps of its
-decks. Every bench but comp, ota2 and sumpole holds the extracted first
-integrator.
+converting benches is the reading of the RC replicas. The model, logic and
+flow benches are commands. The model's row gives the longest transient and
+the sweeps of its decks, and the logic and flow benches run once, at no
+analog corner. Every bench but comp, ota2, sumpole, logic and flow holds
+the extracted first integrator.
 
 | Bench | Runs | Clock periods | Seconds a run at tt | Seconds a run at ss_cold | Seconds a run at ff_hot | CPU-minutes |
 |---|---|---|---|---|---|---|
-| sndr | 3 | 8241 and AC | 3090 | 3177 | 3015 | 154.7 |
-| swing | 15 | 558 and AC | 203 to 212 | 205 to 215 | 201 to 210 | 52.1 |
-| density | 15 | 302 and AC | 111 to 156 | 115 to 121 | 109 to 112 | 29.2 |
-| model | 3 | 558 and AC and DC and a command | 267 | 279 | 269 | 13.6 |
-| power | 3 | 41 | 146 | 162 | 177 | 8.1 |
-| wake | 3 | 84 and AC | 162 | 123 | 111 | 6.6 |
-| comp | 3 | 5 and DC | 33 | 41 | 32 | 1.8 |
-| ota1 | 3 | AC and DC | 31 | 27 | 35 | 1.6 |
-| ota2 | 3 | 26 and AC and DC | 4.2 | 4.9 | 4.9 | 0.2 |
-| signs | 3 | AC | 1.2 | 1.2 | 1.2 | 0.1 |
+| sndr | 3 | 8241 and AC | 3075 | 3360 | 2978 | 156.9 |
+| swing | 15 | 558 and AC | 206 to 211 | 210 to 225 | 199 to 207 | 52.1 |
+| density | 15 | 302 and AC | 112 to 132 | 114 to 118 | 108 to 111 | 28.5 |
+| model | 3 | 558 and AC and DC and a command | 269 | 277 | 270 | 13.6 |
+| power | 3 | 41 | 121 | 137 | 138 | 6.6 |
+| wake | 3 | 84 and AC | 136 | 125 | 111 | 6.2 |
+| comp | 3 | 5 and DC | 37 | 43 | 35 | 1.9 |
+| ota1 | 3 | AC and DC | 29 | 26 | 32 | 1.5 |
+| flow | 1 | a command | 68 | | | 1.1 |
+| ota2 | 3 | 26 and AC and DC | 4.0 | 4.8 | 5.0 | 0.2 |
+| logic | 1 | a command | 14 | | | 0.2 |
+| signs | 3 | AC | 1.3 | 1.2 | 1.3 | 0.1 |
 | sumpole | 3 | AC | 0.3 | 0.3 | 0.3 | 0.0 |
 
 Of each model run, the transient of `loop` for the replay took most, and
-the real-number model's build and sweep about 20 s. After the benches,
-signoff reran the model bench at every corner with the comparator fault
-applied and the ota2 bench with the OTA2 fault, 286 s in all, which puts
-about 14 CPU-minutes more on the model bench. `signoff/int1.toml` and
-`signoff/kept_crossings.toml` run beside `signoff/ennead.toml` on one core
-each. In the same run the drawn block's DRC took 17 s, its LVS 19 s and
-its extraction 18 s, its ota1 bench 80, 40 and 81 s at tt, ss_cold and
-ff_hot while every core was busy, and its planted fault 5 s.
+the real-number model's build and sweep about 20 s. Of the logic run, the
+Verilator build took 11 s. After the benches, signoff reran each planted
+fault of `signoff/ennead.toml` in a copy: the model bench at every corner
+with the comparator fault, the ota2 bench with the OTA2 fault and the logic
+bench with the sequencer fault. The three share the cores, so the model
+bench's third corner waited for the first two, and the reruns took 502 s
+in all. `signoff/int1.toml` and `signoff/kept_crossings.toml` run beside
+`signoff/ennead.toml` on one core each. In the same run the drawn block's
+DRC took 54 s, its LVS and extraction 2 s each, its ota1 bench 120 s at
+the three corners while every core was busy, and its planted fault 5 s.
 
-The whole `.ci/run` took 58.8 minutes and 283.7 CPU-minutes (user and
-system time of every process, pytest, synthesis and layout included). The
-three sndr runs start first and take 154.7 CPU-minutes, so the run used
-1.83 times their CPU time, against the 2.1 allowed with the model. It
-ended 7.1 minutes after the last of them, 4.8 minutes of that the fault
-reruns, and every other bench was done by minute 23 of the sign-off.
-Nothing else ran on the machine. The same unchanged sndr decks ran 27%
-longer than in the run at e8c6011 (3090 s against 2430 s at tt), so the
-machine ran slower this time. A clean-clone run at bfc8c67, which shared
-the machine with four other transistor runs, gave the same figures in
-72.3 minutes.
+The whole `.ci/run` took 65.4 minutes and 283.6 CPU-minutes (user and
+system time of every process, pytest, synthesis, layout and the flow
+included). The three sndr runs start first and take 156.9 CPU-minutes, so
+the run used 1.81 times their CPU time, against the 2.1 allowed with the
+model and the flow. It ended 8.4 minutes after the last of them, all but a
+few seconds of that the fault reruns, against the 10 allowed, and every
+other bench was done by minute 23 of the sign-off. Nothing else ran on the machine. The
+run at 310792b, without the logic and flow benches and their fault, took
+58.8 minutes and 283.7 CPU-minutes, 1.83 times its 154.7 CPU-minutes of
+sndr runs, and ended 7.1 minutes after the last of them.
 
 With the first integrator extracted and no model, the runs at e8c6011,
 4d1f07d and 7a9331d took 42.1 to 43.6 minutes and 204 to 212
