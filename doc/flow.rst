@@ -202,7 +202,8 @@ area, and took 67 s of wall time and 67 CPU-s.
 
 The worst setup path is CK_EN, which has half a period from its falling
 launch edge. The worst hold path is the synchroniser's second stage at the
-fast corner.
+fast corner. Neither corner reports a slew, capacitance or fanout violator
+(timing reports of the flow bench in the clean-clone CI run at 1b6c6be).
 
 .. image:: seq_layout.png
 
