@@ -88,8 +88,8 @@ def peak_level(path):
 
 def plot_spectrum(arguments):
     sys.path.insert(0, str(ROOT))
-    from meas.sndr import power_spectrum
     from model import drs, sim
+    from plot_spectrum import draw_spectrum
 
     # Take the parameters and the level
     print(f"plot_model: reading {arguments.params}", flush=True)
@@ -117,24 +117,10 @@ def plot_spectrum(arguments):
     if swept is not None:
         print(f"plot_model: the sweep table reads {swept:.2f} dB at that level", flush=True)
 
-    # Scale to dB below a full-scale sine
-    bits = 2.0 * result.bits - 1.0
-    spectrum = power_spectrum(bits)
-    frequency = np.arange(spectrum.size) * drs.CLOCK_HZ / bits.size
-    level_db = 10 * np.log10(spectrum / 0.5 + 1e-30)
-
-    # Draw the spectrum and the band edge
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.semilogx(frequency[1:], level_db[1:], linewidth=0.4)
-    axes.axvline(drs.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlim(drs.CLOCK_HZ / bits.size, drs.CLOCK_HZ / 2)
-    axes.set_ylim(-180, 10)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("dBFS, Hann window")
-    axes.set_title(f"{arguments.label}: {level:.2f} dBFS, {arguments.bits} bits, SNDR {value:.1f} dB in 20 kHz", fontsize=8)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.out)
+    # Draw it as the transistor spectrum is drawn, with a deeper floor
+    title = f"{arguments.label}: {level:.2f} dBFS, {arguments.bits} bits, SNDR {value:.1f} dB in 20 kHz"
+    draw_spectrum(2.0 * result.bits - 1.0, drs.CLOCK_HZ, drs.BAND_HZ, title, arguments.out,
+                  floor_db=-180, linewidth=0.4, title_size=8)
     print(f"plot_model: wrote {arguments.out}, {Path(arguments.out).stat().st_size // 1024} kB", flush=True)
 
 
