@@ -70,8 +70,8 @@ cost, has no line of its own, since R14 carries its fix.
        power-down. The comparator clock and the td line are gated by CK_EN.
      - The power bench runs with CLK running and IREF off. The clock's
        share, from a third macro with CLK stopped, is 0.18 µA at tt and
-       0.28 µA at ff_hot, of 0.77 µA in all. Met (CI run at 8ab127f,
-       schematic).
+       0.28 µA at ff_hot, of 0.77 µA in all, with the sequencer's cells
+       from the kit's netlists. Met (CI run at 8ab127f, schematic).
    * - R5
      - A floating second-stage gate in power-down can hold a state that
        draws about 20 µA through the reset switches and Rin.
@@ -384,3 +384,9 @@ cost, has no line of its own, since R14 carries its fix.
        bfc8c67, model with block parameters from the extracted first
        integrator), and 79.77, 80.58 and 80.07 dB over 262144 bits. The
        eight phases are on the page SNDR over input phases. Met.
+   * - R26
+     - With EN high as VDD ramps, the unreset sequencer can raise READY
+       with RST held.
+     - Blocks the use of the macro
+     - The datasheet says to hold EN low during the ramp.
+     - None. Every bench starts with EN low.

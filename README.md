@@ -106,7 +106,7 @@ gives each.
 | ota2_pm: OTA2 phase margin (deg) | at least 55 | 73.2 | 83.9 | 64.1 | schematic | met |
 | ota2_cm_pm: OTA2 common-mode loop phase margin (deg) | at least 45 | 79.9 | 83.4 | 77.0 | schematic | met, read across a right-half-plane pole at ss_cold, see ota2_cm_overshoot |
 | wake: EN to READY (µs) | at most 10 | 8.84 | 8.84 | 8.84 | int1 extracted | met |
-| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | int1 extracted | met |
+| ipd: power-down current, CLK running, IREF off (µA) | at most 2.0 | 0.19 | 0.15 | 0.77 | int1 extracted | met, with the clock's share underestimated (see the power bench below) |
 | ipd_stretch: the same, stretch row (µA) | at most 0.5 | 0.19 | 0.15 | 0.77 | int1 extracted | missed at ff_hot, gates nothing, on the pending list |
 | iactive: active current after READY, 0.4 of full scale (mA) | at most 0.7 | 0.40 | | | int1 extracted | met |
 | sndr_model: peak SNDR in 20 kHz over an amplitude sweep, 65536 bits a point, noise on (dB) | at least 74 | 80.10 | 81.08 | 80.88 | model | met |
@@ -170,7 +170,10 @@ ss_cold (code 1) and 1.011 at ff_hot (code 14) (extracted, at 08b22ef).
 
 The power bench prints the share of the running clock as well. With CLK
 stopped the powered-down macro draws 0.003 µA at tt and 0.50 µA at ff_hot,
-so the clock accounts for 0.18 and 0.28 µA of the totals above.
+so the clock accounts for 0.18 and 0.28 µA of the totals above. The
+sequencer's cells are simulated from the kit's netlists, which leave out
+their junction and wiring capacitance, so the clock's share of ipd is
+underestimated.
 
 The model bench measured these parameters in the same run. The page
 Real-number model explains each, and the page SNDR over input phases

@@ -34,7 +34,7 @@ sky130_fd_sc_hd cells.
 | VREFP, VREFN | input | DAC references, VDD/2 + 0.3 V and VDD/2 - 0.3 V |
 | IREF | input | Reference current, 10 µA into the pin. Turn it off in power-down |
 | CLK | input | 5.12 MHz clock. It may keep running in power-down |
-| EN | input | Enable, asynchronous. High to convert, low to power down |
+| EN | input | Enable, asynchronous. High to convert, low to power down. Hold it low while VDD ramps up |
 | T1_0 to T1_3 | input | First-integrator capacitor trim, T1_0 the LSB |
 | T2_0 to T2_3 | input | Second-integrator capacitor trim, T2_0 the LSB |
 | DOUT | output | Bitstream, BIT gated by READY |
@@ -54,6 +54,10 @@ off while EN is low, since the power-down current is given with IREF off.
 ## Operation
 
 ### Wake-up
+
+Hold EN low while VDD ramps up. The sequencer has no power-on reset and is
+reset only while EN is low, so if EN is high from power-up, READY can rise
+while the integrators stay in reset.
 
 EN is asynchronous. When it rises, a two-flop synchroniser passes it to the
 sequencer, and the edges in the table count from the edge at which the
@@ -89,6 +93,11 @@ The clock may keep running, because only the two synchroniser flops and one
 clock gate see it in power-down. Turn IREF off as well. If EN falls while
 CLK is high, CK_EN falls at once and cuts the comparator's clock pulse
 short. That decision never reaches DOUT, which is already low.
+
+The ipd row of the figures table gives the power-down current with CLK
+running and IREF off. The sequencer's cells are simulated from the kit's
+netlists, which leave out their junction and wiring capacitance, so the
+clock's share of ipd is underestimated.
 
 You may drop EN at any point of the wake-up. The sequencer then starts
 again from the next rising edge of EN, and READY never rises earlier than
