@@ -6,6 +6,11 @@ CONFIG := signoff/ennead.toml
 CORNER ?= tt
 REPLAY_OUT ?= build/replay
 
+# Hold OpenBLAS to its AVX2 kernels on every x86-64 machine. With the AVX-512
+# kernels the scaling run's peaks move in the ninth digit, and the tests hold
+# the model's design constants to the twelfth.
+export OPENBLAS_CORETYPE ?= Haswell
+
 .PHONY: all main drs layout layout-plot loop-cost int1-rc replay crossings sndr-phases trim-ends test pytest cases signoff plots costs clean
 
 all: seq layout main
