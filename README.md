@@ -242,6 +242,13 @@ a sound loop, so the sndr bench keeps 8192 bits.
 CI runs `.ci/run`, which installs the Python packages, checks the tools and
 calls `make test`.
 
+The Makefile exports `OPENBLAS_CORETYPE=Haswell` unless you set it, so
+OpenBLAS runs the same kernels on every x86-64 processor with AVX2. On a
+processor with AVX-512 its own kernels moved the scaling script's
+second-state peak in the ninth digit. Run pytest through
+`make pytest`, or set the variable yourself, because the tests hold the
+model's design constants to twelve digits.
+
 The project needs these tools on the path: ngspice 45, Yosys with
 `read_slang`, Verilator 5 for the real-number model and the logic bench,
 Icarus Verilog for the reset test, OpenROAD with OpenROAD-flow-scripts under
