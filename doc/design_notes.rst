@@ -481,6 +481,15 @@ Loose tolerance spoils the spectrum
    The timestep control places the clock and DAC edges too loosely at that
    tolerance, so every simulation keeps reltol = 1e-4.
 
+Loose charge tolerance spoils it too
+   The three sndr decks of the clean-clone CI run at f845617, run again by
+   hand with chgtol = 1e-13 instead of ngspice's 1e-14, took 2000 to
+   2150 s against 4892 to 5130 s in that run. They read 47.7, 63.5 and
+   38.1 dB at tt, ss_cold and ff_hot, with DAC edge spreads of 4.1 ns, 83 ps
+   and 11.0 ns (int1 extracted). The small device charges in the comparator
+   and the DAC set the step at the edges, so every simulation keeps
+   ngspice's default chgtol.
+
 Verification
 ------------
 
@@ -557,3 +566,8 @@ Comparator bench time-out too short
    CI run at 8ab4bda it took 312 to 346 s, so a machine 40% slower would
    have failed it by time-out. With its maximum step at 0.5 ns it took 41
    to 63 s in the CI run at 8ab127f, and its time-out is now 4 minutes.
+   The same bench in the kept crossings' configuration still had 2
+   minutes. In the clean-clone CI run at f845617, on a machine where the
+   comp bench of the main configuration took 111 to 136 s, the crossing
+   run beside eight busy workers had not finished after 2 minutes and
+   failed CI. It now has the same 4 minutes.
