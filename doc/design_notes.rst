@@ -486,9 +486,9 @@ Loose charge tolerance spoils it too
    hand with chgtol = 1e-13 instead of ngspice's 1e-14, took 2000 to
    2150 s against 4892 to 5130 s in that run. They read 47.7, 63.5 and
    38.1 dB at tt, ss_cold and ff_hot, with DAC edge spreads of 4.1 ns, 83 ps
-   and 11.0 ns (int1 extracted). The small device charges in the comparator
-   and the DAC set the step at the edges, so every simulation keeps
-   ngspice's default chgtol.
+   and 11.0 ns (int1 extracted). The DAC edges lose their place against
+   the clock at that tolerance, so every simulation keeps ngspice's
+   default chgtol.
 
 Verification
 ------------
