@@ -298,7 +298,7 @@ loop still shows.
 ### Cost
 
 The table below comes from the clean-clone `.ci/run` at commit 1b6c6be on
-this machine (8 cores), printed by `make costs`. Each figure is the wall
+an 8-core machine, printed by `make costs`. Each figure is the wall
 time of one run on its own core, so it stands for its CPU time. Rows with
 mismatch give the range over five samples. The clock periods are those of
 each deck's transient, and AC and DC name its sweeps. The AC beside the
@@ -346,6 +346,15 @@ other bench was done by minute 23 of the sign-off. Nothing else ran on the machi
 run at 310792b, without the logic and flow benches and their fault, took
 58.8 minutes and 283.7 CPU-minutes, 1.83 times its 154.7 CPU-minutes of
 sndr runs, and ended 7.1 minutes after the last of them.
+
+On a slower 8-core machine, where `make loop-cost` read 31 s on the
+schematic and 36 to 37 s on the extraction at f845617, about twice the
+figures below, the clean-clone run at 01c939d took 89.6 minutes
+and 408.5 CPU-minutes, and its sndr runs took 4307, 4531 and 4226 s, so
+the run used 1.88 times their 217.7 CPU-minutes. It ended 12.6 minutes
+after the last of them, past the 10 allowed. The fault reruns took 756 s,
+because the model bench's third corner again waited for the first two.
+No other simulation ran on the machine during that run.
 
 With the first integrator extracted and no model, the runs at e8c6011,
 4d1f07d and 7a9331d took 42.1 to 43.6 minutes and 204 to 212
